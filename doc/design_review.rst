@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan (ambledeck architecture) was reviewed before any design work, against concrete failing cases, and it now carries every fix listed below. Findings R1 to R11 and m1 to m7 come from the first review (Design review of the first-release plan), and S1 and S2 come from a second review that was filed as an issue. Where a finding rests on a run, the kit's own cells or rules stood in for the ambledeck cells. The full throttle stage, the mirror's headroom over the VCTRL range at the slow corner, the run time of the flow and of the sign-off LVS, and OpenROAD pin access on a slice were not examined, and they are first measured by the work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - On a rise of IN, EN0 passes through amb_inv_1 and a decoder, so it falls one inverter delay after EN04R rises. With sg13g2_inv_1 and sg13g2_nor2b_1 as stand-ins and 5 fF per enable, three of six changeovers overlapped by 8.5 ps at tt and 12.4 ps at ss, against the specification's gap of 20 ps. A balanced gate cannot give 20 ps on both edges of D1.
+     - serious
+     - Every decoder input passes through the same number of gates, and amb_stepdec_1 is skewed to fall faster than it rises. The gap is sized and measured on the extracted macro.
+     - not built yet: spec row "step enables do not overlap" on the extracted amb_ctrlunit3
+   * - R2
+     - At VCTRL = 0.50 V the step is 2.0 ns, and IN high for 1.0 ns leaves the delay line in state (0, 1, 0) for about 1 ns. With two-input decoding, EN0, EN08N and EN08P are then high together, and state (1, 0, 1) raises EN04R, EN04F and EN12. At power-up with VCTRL below threshold, D1 and D2 can take any value.
+     - serious
+     - Every enable decodes all three inputs through two amb_stepdec_1 in series, so the unreachable states raise no enable.
+     - not built yet: spec row "one enable at a time", with short IN pulses and a VDD ramp
+   * - R3
+     - The two rows of the macro share VSS, so the NWell of the logic row (y = -4.17 um to -1.75 um) is a separate well without an ntap. The kit's LU.a grows ntaps only inside their own NWell and flags every PMOS of the logic row. The planted fault that removes a tap could then never turn a pass into a fail.
+     - serious
+     - Each row has amb_tap at both ends, with taps at most 38 um apart. The taps deck measures inside the device's own well.
+     - not built yet: kit DRC on amb_ctrlunit3, and a taps case with an ntap of another well within 20 um
+   * - R4
+     - A straight-line check of 20 um disagrees with the kit at the limit. The kit's LU.b did not flag N+ at (19.0, 7.87) um from a ptap corner (20.57 um in a straight line), nor an N+ strip from 19.5 um to 25.0 um. Its LU.a did not flag P+ at (15, 15) um, and it flagged every P+ when the ntap had no Cont. LU.a runs only in the kit's maximal DRC deck (without --table).
+     - serious
+     - The taps deck implements LU.a and LU.b the way the kit does. Cases on both sides of each limit cover the diagonal, the strip, a tap without Cont and an untied well, and they are compared with the kit's DRC run without --table.
+     - not built yet: the taps cases and the test of agreement with the kit's DRC
+   * - R5
+     - Bias tracks drawn as Metal2 pins in every slice give amb_inv_1 seven LEF pins against four ports in its CDL, Verilog and Liberty views, so the lef and liberty checks fail on every slice. Tracks without pins leave inner wires ending on a row cell's side, and in a routed block an unconnected feed-through that abuts an NBIAS pin is a short.
+     - serious
+     - Only the bias slices (amb_biasmirror, amb_throttle_1 and amb_dlyprog_1) carry the tracks, as pins in every view. Every other slice draws no Metal2 at the track positions.
+     - In part by signoff lef and lvs, which pass on amb_tap (no tracks) and on amb_throttle_1 (tracks as pins). Not built yet: signoff lef, lvs and liberty on every other cell, and the pins deck.
+   * - R6
+     - lclayout 0.0.18 always inserts well taps, and when it cannot connect them it warns "Well-taps could not be routed" and still exits with status 0. A tapless slice therefore comes out tapped or untapped by chance.
+     - serious
+     - The build strips the taps that lclayout inserts and fails on that warning.
+     - tests/test_lclayout.py (tap stripping and the failing warning)
+   * - R7
+     - A single contacted gate needs 1.02 um with half of Act.b at each edge, not 0.51 um, so no slice with a gate fits in one 0.96 um pitch. amb_inv_1 becomes 1.92 um wide against 1.44 um for the kit's inverter, and the hold-fix cell 4.80 um against 4.32 um for sg13g2_dlygate4sd3_1.
+     - serious
+     - The geometry table is corrected, so every slice with a gate is at least 1.92 um wide. The area deck reports the padding forced by the pitch apart from the width the layout could give back.
+     - In part by ambledeck/geometry.py (PITCH = 0.96, every slice with a gate at least 1.92 um wide) and tests/test_geometry.py. Not built yet: the area deck report and the area goals.
+   * - R8
+     - The CI budget added up to 60 minutes with 5 minutes of margin, on 8 cores only. Characterisation on a 7 x 7 grid takes 25 to 120 core-minutes, and sign-off runs six faults in three rounds, so the whole run takes about 150 minutes on 2 cores.
+     - serious
+     - The budget is kept in core-minutes, with a 5 x 5 grid and each fault narrowed to one item, and one CI run held to two cores is recorded. S1 revises the totals.
+     - not built yet: the recorded two-core CI run
+   * - R9
+     - No row carried the step-time target. A stage of 0.133 ns at the top of the range with a tuning range of 4.0 passes every row and gives a step of 1.6 ns at 0.50 V, which is 20 % short of 2.0 ns.
+     - serious
+     - Step-time rows are added at both ends of the VCTRL range, and the tuning range is at least 5.
+     - not built yet: spec rows "step time, fast end" and "step time, slow end"
+   * - R10
+     - The stock flow places fill after detailed routing. A fill slice with full-width Metal2 strips would land on routed Metal2, and beside a throttle stage its strip is a bias net, so a crossing signal is shorted.
+     - serious
+     - Fill, tap and end-cap slices carry no Metal2, as in R5.
+     - not built yet: signoff on the routed block
+   * - R11
+     - The stock flow buffers input ports, so VCTRL would reach the mirror through the drains of a kit buffer at about 1.2 V instead of at the control voltage. The resizer may also repair NBIAS and PBIAS.
+     - serious
+     - The flow sets DONT_BUFFER_PORTS = 1 and marks VCTRL, NBIAS and PBIAS dont_touch before the first resizer step.
+     - not built yet: the bias deck on the routed block
+   * - m1
+     - The pins deck counted any two track crossings. With bias tracks at y = 0.84, 1.68 and 2.94 um, only y = 1.26, 2.10 and 2.52 um could hold a legal Via1 pad (M2.b, M2.c1, M2.d), and at 1.26 um two pins 0.48 um apart cannot both be reached.
+     - minor
+     - The bias tracks move to y = 0.42 um and 3.36 um, which the rails already spoil for pin access. An access point needs a legal Via1 pad, and the count per pin is reported.
+     - not built yet: pins deck cases
+   * - m2
+     - A deck that stops on a missing layer fails on amb_fill_1 (no GatPoly) and on every kit cell (no Metal2). A deck that treats a missing layer as empty passes GatPoly on a wrong datatype with zero gates.
+     - minor
+     - The required layers follow from the cell's schematic, and a layer that the kit does not define is an error.
+     - not built yet: deck cases with bad input
+   * - m3
+     - PBIAS drawn on Metal2 over the Metal1 VDD rail without a via makes no connection, so LVS cannot see the planted fault that moves the bias track onto VDD. A patch to ambledeck/geometry.py would also move every deck with it.
+     - minor
+     - The bias deck forbids bias Metal2 over a rail's Metal1, and fault patches edit generators only. The expected catch is the bias deck.
+     - not built yet: the [[fault]] that moves PBIAS onto the VDD rail
+   * - m4
+     - The bias deck accepted any terminal of the mirror's devices, so VCTRL tied to the drain of the input device passed.
+     - minor
+     - VCTRL may reach only the gate of the mirror's input device.
+     - not built yet: the [[fault]] that wires VCTRL to the drain of the input device
+   * - m5
+     - Slice rules applied to the top cell of the macro fail by construction, because it is 7.56 um tall.
+     - minor
+     - Slice rules apply to each placed slice instance.
+     - not built yet: the decks on amb_ctrlunit3
+   * - m6
+     - The hold-fix minimum and the mirror-current maximum were checked only at the corner where they are easiest to meet. The kit's delay gate is 0.70 times as slow at the fast corner, and an NMOS reference current is 1.5 times as large.
+     - minor
+     - The limits are set at tt from those ratios (0.50 ns and 6.7 uA). A fast corner comes with a later release.
+     - not built yet: spec rows "hold-fix delay" and "mirror supply current"
+   * - m7
+     - A VCTRL range up to 1.10 V exceeded VDD at the slow corner (1.08 V).
+     - minor
+     - The VCTRL range is 0.50 V to 1.00 V.
+     - not built yet: the VCTRL sweep bench
+   * - S1
+     - On a two-core machine the CI budget needs at least 94 minutes. The plan's steps add up to 189 core-minutes (3 + 10 + 40 + 8 + 8 + 120), which is 94.5 minutes on two fully used cores against the specification's 60 minutes, and the two-core run was recorded without any limit.
+     - serious
+     - The budget is at most 100 core-minutes in total, met with shorter transients and shared simulations and without dropping any check. The recorded two-core run must end within 60 minutes.
+     - The CI chapter of this manual (at most 100 core-minutes in total, two-core run within 60 minutes). Not built yet: the two-core run.
+   * - S2
+     - The bias deck rejects the planned mirror and the routed bias nets. It allows a bias net only on throttle gates and diode-connected mirror devices, but in the mirror PBIAS also reaches the drain of the input NMOS at VCTRL and the gate of the PMOS that copies the current, and NBIAS reaches the drain of that PMOS. In the routed block the bias nets are ordinary signals and Metal2 is the vertical layer, so a Metal2 bias wire that crosses a rail breaks the rule against bias Metal2 over a rail's Metal1.
+     - serious
+     - The bias deck lists the mirror terminals allowed on each bias net. PBIAS may reach the throttle PMOS gates, the gate and drain of the diode PMOS, the drain of the input NMOS and the gate of the copy PMOS. NBIAS may reach the throttle NMOS gates, the gate and drain of the diode NMOS and the drain of the copy PMOS. VCTRL may reach only the gate of the input NMOS. In the routed block the bias nets cross rails on Metal4 only, by routing layer limits on those nets, so the rule against bias Metal2 over a rail's Metal1 holds in the slices and in the block.
+     - not built yet: bias deck cases and the bias deck on the routed block
+   * - N1
+     - Found while sizing the throttle stage, by pre-layout sweeps with 2.5 fF on n1. A group of three amb_throttle_1 cannot reach the 0.40 ns fast step. With both throttle gates at the rails, the widest strips the slice allows and throttle L of 0.30 um, the group takes 0.65 ns at tt. A tuning range of 5 needs the throttle current to rise about 7.5 times from VCTRL 0.50 V to 1.00 V, which the mirror gives only at about 2 uA, where the group takes 4.8 ns.
+     - serious
+     - None within the plan. The stage is sized for every other row, and the row for the fast step stays open with the measured value. A step made of fewer stages, or another delay element, changes the architecture and needs a review of its own.
+     - char/size_throttle.py (pre-layout). Not built yet: the row "step time, fast end" on the extracted amb_ctrlunit3.
