@@ -36,32 +36,64 @@ LIMITS = {
 TT_ONLY = ("step_fast_ns", "step_slow_ns")
 MEAS = ("tplh", "tphl", "tgr", "tgf", "in_thr", "ip_thr", "i_mir",
         "nb0", "pb0", "nbmax", "nbmin", "pbmax", "pbmin")
+NUMBER = r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
+
+
+def cdl_lines(path):
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
 
 
 def cdl_to_spice(path):
     """kit cdl to ngspice: devices become subcircuit calls, routed nets get wire load"""
     out, devices = [], {}
-    wires = {}
-    for line in path.read_text().splitlines():
+    wires, ports, cell = {}, [], None
+    for number, line in cdl_lines(path):
         word = line.split()
+        where = f"{path}:{number}"
         if not word or line.startswith("*"):
             out.append(line)
             continue
         if word[0].upper() == ".SUBCKT":
-            ports = word[2:]
-            wires = WIRE_F.get(word[1], {})
+            if cell:
+                raise ValueError(f"{where}: .SUBCKT inside {cell}")
+            if len(word) < 3:
+                raise ValueError(f"{where}: .SUBCKT without name or ports")
+            cell, ports = word[1], word[2:]
+            wires = WIRE_F.get(cell, {})
             out.append(line)
         elif word[0][0] in "Mm":
-            d, g, s, b, model = word[1:6]
-            params = dict(p.split("=") for p in word[6:])
-            devices[word[0]] = (model, params)
+            if not cell:
+                raise ValueError(f"{where}: device outside .SUBCKT")
+            fields = sum("=" not in field for field in word[1:6])
+            if fields < 5:
+                raise ValueError(f"{where}: device with {fields} fields, needs 5")
+            params = {}
+            for parameter in word[6:]:
+                key, equal, value = parameter.partition("=")
+                if not key or not equal or not value or "=" in value:
+                    raise ValueError(f"{where}: bad parameter {parameter!r}")
+                params[key] = value
+            devices[word[0]] = (word[5], params)
             out.append("X" + line)
         elif word[0].upper() == ".ENDS":
+            if not cell:
+                raise ValueError(f"{where}: .ENDS without .SUBCKT")
             for net, cap in wires.items():
                 out.append(f"cwire_{net} {net} {ports[-1]} {cap:g}")
             out.append(line)
+            cell = None
         else:
             out.append(line)
+    if cell:
+        raise ValueError(f"{path}: no .ENDS for {cell}")
+    if not devices:
+        raise ValueError(f"{path}: no .SUBCKT with devices")
     return "\n".join(out) + "\n", devices
 
 
@@ -113,9 +145,7 @@ xrps rp1 0 vdd vdd sg13_lv_pmos w={mps['w']} l={mps['l']} ng=1
 """
 
 
-def run(job):
-    corner, vctrl, text, work = job
-    folder = work / f"{corner}_{vctrl:.2f}"
+def simulate(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
@@ -123,15 +153,48 @@ def run(job):
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
     (folder / "deck.log").write_text(proc.stdout + proc.stderr)
+    return proc
+
+
+def parse(stdout, names=MEAS):
+    """measurements printed by ngspice, every one of names or ValueError"""
     values = {}
-    for line in proc.stdout.splitlines():
-        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if m and m.group(1).lower() in MEAS:
+    for line in stdout.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if m and m.group(1).lower() in names:
+            if not re.fullmatch(NUMBER, m.group(2)):
+                raise ValueError(f"{m.group(1)}: not a number: {m.group(2)}")
             values[m.group(1).lower()] = float(m.group(2))
-    missing = [name for name in MEAS if name not in values]
-    if proc.returncode != 0 or missing:
-        return corner, vctrl, None, f"{folder}: rc {proc.returncode}, missing {' '.join(missing)}"
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"missing {' '.join(missing)}")
+    return values
+
+
+def run(job):
+    corner, vctrl, text, work = job
+    folder = work / f"{corner}_{vctrl:.2f}"
+    proc = simulate(text, folder)
+    try:
+        values = parse(proc.stdout)
+    except ValueError as error:
+        return corner, vctrl, None, f"{folder}: rc {proc.returncode}, {error}"
+    if proc.returncode != 0:
+        return corner, vctrl, None, f"{folder}: rc {proc.returncode}"
     return corner, vctrl, values, None
+
+
+def row(m):
+    tplh, tphl = m["tplh"], m["tphl"]
+    i_n, i_p = abs(m["in_thr"]), abs(m["ip_thr"])
+    return {
+        "tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2,
+        "mism": 200 * abs(tplh - tphl) / (tplh + tphl),
+        "in": i_n, "ip": i_p, "bias": 200 * abs(i_n - i_p) / (i_n + i_p),
+        "imir": abs(m["i_mir"]) * 1e6, "tgr": m["tgr"], "tgf": m["tgf"],
+        "dn": 1e3 * max(m["nbmax"] - m["nb0"], m["nb0"] - m["nbmin"]),
+        "dp": 1e3 * max(m["pbmax"] - m["pb0"], m["pb0"] - m["pbmin"]),
+    }
 
 
 def figures(rows, corner):
@@ -150,16 +213,20 @@ def figures(rows, corner):
     }
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--cells", type=Path, default=ROOT / "cells")
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "sizing2")
     ap.add_argument("--half-period", type=float, default=120.0, help="input half period, ns")
     ap.add_argument("--step", type=float, default=20.0, help="largest time step, ps")
-    args = ap.parse_args()
+    args = ap.parse_args(argv)
 
-    throttle, devices = cdl_to_spice(args.cells / "amb_throttle_1.cdl")
-    mirror, _ = cdl_to_spice(args.cells / "amb_biasmirror.cdl")
+    try:
+        throttle, devices = cdl_to_spice(args.cells / "amb_throttle_1.cdl")
+        mirror, _ = cdl_to_spice(args.cells / "amb_biasmirror.cdl")
+    except (OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
     jobs = [(c, v, deck(c, v, throttle, mirror, devices, args.half_period, args.step), args.work) for c in CORNERS for v in VCTRL]
     with ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(run, jobs))
@@ -168,18 +235,7 @@ def main():
         print("\n".join(errors), file=sys.stderr)
         return 1
 
-    rows = {}
-    for corner, vctrl, m, _ in results:
-        tplh, tphl = m["tplh"], m["tphl"]
-        i_n, i_p = abs(m["in_thr"]), abs(m["ip_thr"])
-        rows[(corner, vctrl)] = {
-            "tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2,
-            "mism": 200 * abs(tplh - tphl) / (tplh + tphl),
-            "in": i_n, "ip": i_p, "bias": 200 * abs(i_n - i_p) / (i_n + i_p),
-            "imir": abs(m["i_mir"]) * 1e6, "tgr": m["tgr"], "tgf": m["tgf"],
-            "dn": 1e3 * max(m["nbmax"] - m["nb0"], m["nb0"] - m["nbmin"]),
-            "dp": 1e3 * max(m["pbmax"] - m["pb0"], m["pb0"] - m["pbmin"]),
-        }
+    rows = {(corner, vctrl): row(m) for corner, vctrl, m, _ in results}
 
     rule = "====== ===== ====== ====== ====== ===== ===== ===== ===== ===== ====== ===== ====="
     print(rule)

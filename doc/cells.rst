@@ -229,7 +229,12 @@ ripple comes from the throttles. While a switch is open, the node between
 switch and throttle follows n1, so the throttle channel forms and collapses
 at each edge and draws its charge from the bias net. NBIAS moves by up to
 20 mV with five stages on the mirror. PBIAS moves by less than 4 mV, since
-the gate of MPD is large. After a VCTRL step between 0.50 V and 1.00 V the
+the gate of MPD is large. For one stage on the mirror at tt and VCTRL 1.00 V,
+the channel charge of MNT (half its gate capacitance per area from the kit's
+model, times 0.21 um2 and the 0.468 V that n2 holds while the switch is
+open, 0.34 fC) over the capacitance of NBIAS (48 fF) gives 7.1 mV, and the
+simulated dip is 7.1 mV (tests/test_size_throttle.py). The five-stage figure
+has no such check, because the mirror recovers between edges. After a VCTRL step between 0.50 V and 1.00 V the
 throttle currents settle to 2 % within 0.13 us at tt and 0.20 us at ss.
 
 Trade-off
