@@ -32,3 +32,26 @@ The budget is kept in core-minutes, so that it holds on two cores. Its total is 
 
 Recorded runs
 -------------
+
+Both runs below were made on a clean clone of the same commit, with an empty HOME, on the 8-core machine of this issue. The two-core run was held to cores 0 and 1 with ``taskset``. The characterisation, the macro, the block and the decks are not built yet, so their steps do not appear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8 cores, s
+     - 2 cores, s
+   * - install (Python environment with lclayout 0.0.18, klayout 0.29.12 and pytest)
+     - 40
+     - 43
+   * - tests (101 tests)
+     - 12
+     - 12
+   * - build cells and views, and ``signoff run`` whole
+     - 11
+     - 25
+   * - whole script
+     - 64
+     - 80
+
+The whole script used 1.7 core-minutes of CPU time (user and system) on 8 cores.

@@ -106,7 +106,7 @@ The plan (ambledeck architecture) was reviewed before any design work, against c
      - On a two-core machine the CI budget needs at least 94 minutes. The plan's steps add up to 189 core-minutes (3 + 10 + 40 + 8 + 8 + 120), which is 94.5 minutes on two fully used cores against the specification's 60 minutes, and the two-core run was recorded without any limit.
      - serious
      - The budget is at most 100 core-minutes in total, met with shorter transients and shared simulations and without dropping any check. The recorded two-core run must end within 60 minutes.
-     - The CI chapter of this manual (at most 100 core-minutes in total, two-core run within 60 minutes). Not built yet: the two-core run.
+     - The budget and the recorded runs in the CI chapter of this manual. The two-core run of the first two slices took 80 s. It is made again whenever a step grows.
    * - S2
      - The bias deck rejects the planned mirror and the routed bias nets. It allows a bias net only on throttle gates and diode-connected mirror devices, but in the mirror PBIAS also reaches the drain of the input NMOS at VCTRL and the gate of the PMOS that copies the current, and NBIAS reaches the drain of that PMOS. In the routed block the bias nets are ordinary signals and Metal2 is the vertical layer, so a Metal2 bias wire that crosses a rail breaks the rule against bias Metal2 over a rail's Metal1.
      - serious
