@@ -30,8 +30,10 @@ VCTRL_Y = 1.68
 BIAS_CELLS = ("amb_biasmirror", "amb_throttle_1", "amb_dlyprog_1")
 BIAS_NETS = ("NBIAS", "PBIAS", "VCTRL")
 
-# latch-up distance for the tap policy
+# taps, as the kit's cells draw them under the rails
 TAP_DISTANCE = 20.0
+TAP_STRIP_HEIGHT = 0.30
+TAP_PSD_OVERLAP = 0.03
 
 # kit layers (layer, datatype)
 LAYERS = {

@@ -1,15 +1,11 @@
 from draw import Slice, tap_strip, geo
 
-# ntap1 under VDD, ptap1 under VSS, with the kit's strip height and implant edges
-TAP_HEIGHT = 0.30
-PSD_OVER_TAP = 0.03
-
 
 def draw():
     piece = Slice("amb_tap", geo.PITCH)
     piece.frame()
-    tap_strip(piece, geo.VDD_Y, TAP_HEIGHT)
-    tap_strip(piece, geo.VSS_Y, TAP_HEIGHT)
-    half = TAP_HEIGHT / 2 + PSD_OVER_TAP
+    tap_strip(piece, geo.VDD_Y, geo.TAP_STRIP_HEIGHT)
+    tap_strip(piece, geo.VSS_Y, geo.TAP_STRIP_HEIGHT)
+    half = geo.TAP_STRIP_HEIGHT / 2 + geo.TAP_PSD_OVERLAP
     piece.box("pSD", -geo.PSD_OVERHANG, geo.VSS_Y - half, piece.width + geo.PSD_OVERHANG, geo.VSS_Y + half)
     return piece

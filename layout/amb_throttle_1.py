@@ -1,5 +1,5 @@
-from draw import (ACTIV_SPACE, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_TO_ACTIV, M1_AREA, M1_END,
-                  M1_SPACE, NWELL_TO_NACTIV, NWELL_TO_PACTIV, POLY_ENDCAP, POLY_SPACE, VIA1, VIA1_M1_END,
+from draw import (ACTIV_SPACE, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_TO_ACTIV, M1_AREA, M1_END, M1_SPACE,
+                  M2_OVER_VIA1, NWELL_TO_NACTIV, NWELL_TO_PACTIV, POLY_ENDCAP, POLY_SPACE, VIA1, VIA1_M1_END,
                   VIA1_M1_SIDE, Slice, contact_to_gate, geo, pitch_width, snap, snap_up)
 
 # device sizes, um
@@ -14,7 +14,6 @@ INVERTER_PW = 0.30
 HALF = CONT / 2
 POLY_PAD = CONT + 2 * CONT_IN_POLY
 VIA_PAD = VIA1 / 2 + VIA1_M1_SIDE
-M2_OVER_VIA1 = 0.005
 
 
 def draw():

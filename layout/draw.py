@@ -37,6 +37,7 @@ M1_AREA = RULES["M1_d"]
 VIA1 = RULES["V1_a"]
 VIA1_M1_SIDE = RULES["V1_c1"]
 VIA1_M1_END = RULES["V1_c"]
+M2_OVER_VIA1 = RULES["Mn_c"]
 NWELL_TO_PACTIV = RULES["NW_c"]
 NWELL_TO_NACTIV = RULES["NW_d"]
 
@@ -132,11 +133,11 @@ class Slice:
         self.layout.write(path)
 
 
-def tap_strip(piece, y_centre, height, pitch=0.48):
-    """tap active under a rail, with contacts on the site centres"""
+def tap_strip(piece, y_centre, height):
+    """tap active under a rail, with a contact on each site centre"""
     half = height / 2
     piece.box("Activ", 0, y_centre - half, piece.width, y_centre + half)
-    x = 0.16 + CONT / 2
-    while x + CONT / 2 <= piece.width - 0.16 + 1e-9:
+    x = geo.SITE / 2
+    while x < piece.width:
         piece.box("Cont", x - CONT / 2, y_centre - CONT / 2, x + CONT / 2, y_centre + CONT / 2)
-        x += pitch
+        x += geo.SITE

@@ -92,3 +92,20 @@ def test_tracks():
     assert geo.horizontal_tracks()[1] == geo.NBIAS_Y
     assert geo.horizontal_tracks()[8] == geo.PBIAS_Y
     assert geo.VCTRL_Y in geo.horizontal_tracks()
+
+
+@pytest.mark.parametrize("name", KIT_CELLS)
+def test_tap_strips_match_the_kit(kit, name):
+    cell = kit.cell(name)
+    half = geo.TAP_STRIP_HEIGHT / 2
+    # the strips as they meet the neighbour, at the left side
+    side = db.Region(db.DBox(0, -1, 0.05, 5).to_itype(kit.dbu))
+    activ = merged(kit, cell, "Activ") & side
+    for y in (geo.VSS_Y, geo.VDD_Y):
+        strip = [polygon.bbox().to_dtype(kit.dbu) for polygon in activ.each()
+                 if abs(polygon.bbox().center().y * kit.dbu - y) < 1e-6]
+        assert len(strip) == 1, f"{name}: no tap strip at y={y}"
+        assert (strip[0].bottom, strip[0].top) == pytest.approx((y - half, y + half))
+    edge = db.Region(db.DBox(-1, -1, 0, 1).to_itype(kit.dbu))
+    psd = (merged(kit, cell, "pSD") & edge).bbox().to_dtype(kit.dbu)
+    assert (psd.bottom, psd.top) == pytest.approx((-half - geo.TAP_PSD_OVERLAP, half + geo.TAP_PSD_OVERLAP))

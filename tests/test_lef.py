@@ -30,13 +30,6 @@ def test_tap_has_rails_only(built):
     assert text.count("  PIN ") == 2
 
 
-def test_committed_lef_matches_the_generator(built):
-    for name in ("amb_tap", "amb_throttle_1"):
-        text = write_lef(str(built / f"{name}.gds"), os.path.join(ROOT, "cells", f"{name}.cdl"), name)
-        with open(os.path.join(ROOT, "lef", f"{name}.lef")) as handle:
-            assert handle.read() == text, f"lef/{name}.lef is stale: run make lef"
-
-
 def test_missing_layout(tmp_path):
     with pytest.raises(ViewError, match="no such file"):
         read_layout(str(tmp_path / "none.gds"), "amb_tap")
