@@ -234,8 +234,8 @@ the channel charge of MNT (half its gate capacitance per area from the kit's
 model, times 0.21 um2 and the 0.468 V that n2 holds while the switch is
 open, 0.34 fC) over the capacitance of NBIAS (48 fF) gives 7.1 mV, and the
 simulated dip is 7.1 mV (tests/test_size_throttle.py). The five-stage figure
-has no such check, because the mirror recovers between edges. After a VCTRL step between 0.50 V and 1.00 V the
-throttle currents settle to 2 % within 0.13 us at tt and 0.20 us at ss.
+has no such check, because the mirror recovers between edges. After a VCTRL
+step between 0.50 V and 1.00 V the throttle currents settle to 2 % within 0.13 us at tt and 0.20 us at ss.
 
 Trade-off
 ~~~~~~~~~
@@ -259,6 +259,11 @@ narrow, MPD 2.00     2.8    4.32   20.5   5.3    5.1    16     43
 these sizes          2.2    4.81   27.4   5.9    5.8    6.9    20
 narrow, MPD 4.00     1.5    6.14   39.0   6.6    6.5    9.8    12
 ===================  =====  =====  =====  =====  =====  =====  ======
+
+The trade-off points, the mismatch spread and the settling times in this
+section come from exploration runs made while sizing, whose scripts are not
+kept in the repository. char/size_throttle.py reproduces only the table of
+simulated figures above.
 
 Shorter throttles do not reach the fast step and the tuning range together.
 The fast step needs 0.40 ns, and the stage with its throttle gates at the
