@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (ambledeck architecture) was reviewed before any design work, against concrete failing cases, and it now carries every fix listed below. Findings R1 to R11 and m1 to m7 come from the first review (Design review of the first-release plan), and S1 and S2 come from a second review that was filed as an issue. Where a finding rests on a run, the kit's own cells or rules stood in for the ambledeck cells. The full throttle stage, the mirror's headroom over the VCTRL range at the slow corner, the run time of the flow and of the sign-off LVS, and OpenROAD pin access on a slice were not examined, and they are first measured by the work that builds them.
+The plan (ambledeck architecture) was reviewed before any design work, against concrete failing cases. Findings R1 to R11 and m1 to m7 come from that review (Design review of the first-release plan), and the plan carries their fixes. Where one of them rests on a run, the kit's own cells or rules stood in for the ambledeck cells. S1 and S2 come from a second review that was filed as an issue. Their fixes are carried by this manual (the CI and decks chapters), not by the plan. N1 was found by the pre-layout sweeps that sized the throttle stage. The first review did not simulate the throttle stage or the mirror's headroom, did not time the flow or the sign-off LVS, and did not try OpenROAD pin access on a slice. The throttle stage and the mirror were first simulated for N1, pre-layout, and the rest is first measured by the work that builds it.
 
 .. list-table::
    :header-rows: 1
