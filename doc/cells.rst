@@ -294,7 +294,7 @@ holds about 31 um2 of gate area. MNT is at the 0.70 um limit.
 lclayout
 --------
 
-tech/sg13g2_lclayout.py is the lclayout 0.0.18 technology for the slices. It takes the slice numbers from ambledeck/geometry.py and the rule values from the kit's rule file. layout/lclayout_cell.py runs lclayout on one cell, removes every well tap that lclayout inserts (an Activ island that no GatPoly crosses, its contacts and the Metal1 that serves only it), redraws the NWell and pSD bands and writes prBoundary. It fails when lclayout prints "Well-taps could not be routed" or logs any other error, because lclayout 0.0.18 exits 0 after both. tests/test_lclayout.py shows the stripping, the failure on that warning and the failure on a missing or garbled netlist.
+tech/sg13g2_lclayout.py is the lclayout 0.0.18 technology for the slices. It takes the slice numbers from ambledeck/geometry.py and the rule values from the kit's rule file. layout/lclayout_cell.py runs lclayout on one cell, removes every well tap that lclayout inserts (an Activ island that no GatPoly crosses, its contacts and the Metal1 that serves only it), redraws the NWell and pSD bands and writes prBoundary. It fails when lclayout prints "Well-taps could not be routed" or logs any other error, because lclayout 0.0.18 exits 0 after both. With this technology lclayout draws no tap on the inverter of the tests, because the tap implants are not among its routing layers, so the stripping stands as a safety net. tests/test_lclayout.py therefore appends a variant (tests/cases/lclayout_taps_tech.py) to a copy of the technology, under which lclayout draws and routes taps. With it the test shows the stripping and the failure on that warning. It also shows the failure on a missing or garbled netlist.
 
 No cell of the first release is laid out by lclayout yet. Its limits with this technology are as follows.
 
