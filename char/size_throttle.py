@@ -97,8 +97,21 @@ def cdl_to_spice(path):
     return "\n".join(out) + "\n", devices
 
 
-def deck(corner, vctrl, throttle, mirror, devices, half, step):
+def preamble(title, corner, throttle, mirror):
+    """title, models, cells and supply shared by every sizing deck"""
     lib, vdd, temp = CORNERS[corner]
+    return f"""* {title}
+.lib cornerMOSlv.lib {lib}
+{throttle}
+{mirror}
+.options num_threads=1
+.temp {temp}
+vdd vdd 0 {vdd}
+"""
+
+
+def deck(corner, vctrl, throttle, mirror, devices, half, step):
+    vdd = CORNERS[corner][1]
     mid = vdd / 2
     end = 1 + 2 * half
     mnt, mns = devices["MNT"][1], devices["MNS"][1]
@@ -119,14 +132,8 @@ def deck(corner, vctrl, throttle, mirror, devices, half, step):
         f".meas tran pbmax max v(pbias) from=1n to={end}n",
         f".meas tran pbmin min v(pbias) from=1n to={end}n",
     ]
-    return f"""* amb_throttle_1 sizing {corner} vctrl {vctrl:.2f}
-.lib cornerMOSlv.lib {lib}
-{throttle}
-{mirror}
-.options num_threads=1
-.temp {temp}
-vdd vdd 0 {vdd}
-vddm vddm 0 {vdd}
+    head = preamble(f"amb_throttle_1 sizing {corner} vctrl {vctrl:.2f}", corner, throttle, mirror)
+    return head + f"""vddm vddm 0 {vdd}
 vctrl vctrl 0 {vctrl}
 vin a1 0 pulse(0 {vdd} 1n 20p 20p {half}n {2 * half}n)
 xm vctrl nbias pbias vddm 0 amb_biasmirror

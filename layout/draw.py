@@ -133,9 +133,9 @@ class Slice:
         self.layout.write(path)
 
 
-def tap_strip(piece, y_centre, height):
+def tap_strip(piece, y_centre):
     """tap active under a rail, with a contact on each site centre"""
-    half = height / 2
+    half = geo.TAP_STRIP_HEIGHT / 2
     piece.box("Activ", 0, y_centre - half, piece.width, y_centre + half)
     x = geo.SITE / 2
     while x < piece.width:

@@ -216,17 +216,10 @@ def square_um(parameters):
 
 
 def test_bias_ripple_by_hand(tmp_path):
-    lib, vdd, temp = sizing.CORNERS["tt"]
+    vdd = sizing.CORNERS["tt"][1]
     throttle, stage = sizing.cdl_to_spice(CELLS / "amb_throttle_1.cdl")
     mirror, bias = sizing.cdl_to_spice(CELLS / "amb_biasmirror.cdl")
-    text = f"""* one stage on the mirror
-.lib cornerMOSlv.lib {lib}
-{throttle}
-{mirror}
-.options num_threads=1
-.temp {temp}
-vdd vdd 0 {vdd}
-vctrl vctrl 0 1.00
+    text = sizing.preamble("one stage on the mirror", "tt", throttle, mirror) + f"""vctrl vctrl 0 1.00
 vin a 0 pulse(0 {vdd} 1n 20p 20p 20n 40n)
 xm vctrl nbias pbias vdd 0 amb_biasmirror
 xs a x nbias pbias vdd 0 amb_throttle_1
