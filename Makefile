@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all venv cells lef char views block decks test signoff clean
+.PHONY: all venv cells lef char views block decks deck-timing test signoff clean
 
 all: cells char block decks signoff
 
@@ -57,20 +57,39 @@ block: cells
 	mkdir -p build/block
 	cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk
 
-# the decks on every drawn slice, and on the kit's library for the report
+# the decks on every drawn slice, on the routed block and on the kit's library for the report
+KIT_CDL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+BLOCK_GDS = build/block/results/ihp-sg13g2/ambledeck_block/base/6_final.gds
+CELL_CDL = $(foreach cell,$(CELLS),--schematic cells/$(cell).cdl)
+
 decks: cells
-	mkdir -p build/decks
+	mkdir -p build/decks/block
 	for cell in $(CELLS); do \
-	  $(PY) -m ambledeck.decks.pitch build/gds/$$cell.gds --out build/decks > /dev/null || exit 1; \
-	  $(PY) -m ambledeck.decks.pins build/gds/$$cell.gds --lef lef/$$cell.lef --out build/decks > /dev/null || exit 1; \
+	  $(PY) -m ambledeck.decks.pitch build/gds/$$cell.gds --schematic cells/$$cell.cdl --out build/decks > /dev/null || exit 1; \
+	  $(PY) -m ambledeck.decks.pins build/gds/$$cell.gds --schematic cells/$$cell.cdl --lef lef/$$cell.lef \
+	    --out build/decks > /dev/null || exit 1; \
 	done
 	# a tapless slice is judged for taps in a row between two amb_tap
 	for cell in $(filter-out amb_tap,$(CELLS)); do \
 	  $(PY) layout/row.py build/gds build/decks/row_$$cell.gds amb_tap $$cell amb_tap || exit 1; \
-	  $(PY) -m ambledeck.decks.taps build/decks/row_$$cell.gds --out build/decks > /dev/null || exit 1; \
+	  $(PY) -m ambledeck.decks.taps build/decks/row_$$cell.gds $(CELL_CDL) --out build/decks > /dev/null || exit 1; \
 	done
-	$(PY) -m ambledeck.decks.library $(KIT_GDS) build/decks/stdcell_decks.txt \
-	  --name '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds' > /dev/null
+	@test -f $(BLOCK_GDS) || { echo "decks: no routed block in $(BLOCK_GDS), make block first"; exit 1; }
+	$(PY) -m ambledeck.decks.pitch $(BLOCK_GDS) $(CELL_CDL) --schematic $(KIT_CDL) --out build/decks/block > /dev/null
+	$(PY) -m ambledeck.decks.pins $(BLOCK_GDS) $(CELL_CDL) --schematic $(KIT_CDL) \
+	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef) --lef $(KIT_LEF) --out build/decks/block > /dev/null
+	$(PY) -m ambledeck.decks.taps $(BLOCK_GDS) $(CELL_CDL) --schematic $(KIT_CDL) --out build/decks/block > /dev/null
+	$(PY) -m ambledeck.decks.library $(KIT_GDS) build/decks/stdcell_decks.txt --schematic $(KIT_CDL) --lef $(KIT_LEF) \
+	  --name '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds' \
+	  --names '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl' \
+	  '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef' > /dev/null
+
+# the three decks against the kit's run_drc.py on one GDS of every sg13g2_stdcell cell; about a minute
+deck-timing: venv
+	rm -rf build/deck-timing
+	$(PY) -m ambledeck.decks.timing $(KIT_GDS) $(KIT_CDL) $(KIT_LEF) build/deck-timing reports/deck_timing.txt \
+	  --name '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
 
 test: venv
 	$(PY) -m pytest -q tests
@@ -80,4 +99,4 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/char build/lib build/verilog build/extracted build/block build/decks
+	rm -rf build/gds build/lef build/signoff build/char build/lib build/verilog build/extracted build/block build/decks build/deck-timing

@@ -76,6 +76,11 @@ Flow settings
      - 7
      - repeatable detailed routing
 
+Decks
+-----
+
+``make decks`` runs the pitch, pins and taps decks on the final GDS with the project's and the kit's schematics and LEF, and fails on any finding. In the build of 2026-12-20 all three pass. Pitch and pins judge the 82 placed slices (29 of them ambledeck slices), each in its own frame and on the site and row grid; the kit's cells have findings of their own (the one-site fill width, pins of sg13g2_buf_1 and sg13g2_inv_1 without an access point on the slice track grid), which are reported and never required. The taps deck finds no LU.a or LU.b marker on the whole block.
+
 block/protect.tcl connects the rails before it sets dont_touch, because global_connect skips dont_touch instances. block/check_instances.tcl stops the flow before the final database is written if an instance of the netlist is missing.
 
 Results

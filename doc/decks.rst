@@ -1,7 +1,7 @@
 Decks
 =====
 
-The decks are Python on klayout.db. Each runs as ``klayout -b -r ambledeck/decks/NAME.py -rd input=FILE`` and as a Python module, and writes a KLayout report database beside a short text summary. The exit status is 0 with no finding, 1 with findings and 2 when the deck cannot judge its input. pitch, pins and taps are written (ambledeck/decks/), and the rest are not. This page holds the rules of all of them, so that the cells drawn before the decks are drawn to these rules. Every number comes from ambledeck/geometry.py or from the kit's rule values.
+The decks are Python on klayout.db. Each runs as ``klayout -b -r ambledeck/decks/NAME.py -rd input=FILE -rd schematic=FILE`` and as ``python -m ambledeck.decks.NAME FILE --schematic FILE``, and writes a KLayout report database beside a short text summary. ``--schematic`` and ``--lef`` may be given more than once; ``-rd`` takes them as a comma-separated list. The exit status is 0 with no finding, 1 with findings and 2 when the deck cannot judge its input. pitch, pins and taps are written (ambledeck/decks/), and the rest are not. This page holds the rules of all of them, so that the cells drawn before the decks are drawn to these rules. Every number comes from ambledeck/geometry.py or from the kit's rule values.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ The mirror's own devices carry the bias nets on more terminals than its diodes, 
    * - NBIAS
      - gates of NMOS throttle devices, gate and drain of the mirror's diode NMOS, drain of the copy PMOS
 
-In the routed block the bias nets are routed as signals. There they must cross a rail on Metal4 or above, so the rule against bias Metal2 over a rail's Metal1 holds in the slices and in the block alike. The block's flow restricts the bias nets to those layers where they cross a row.
+In the routed block the bias nets run along their own tracks through one run of bias slices, joined by abutment (block.rst). A bias net routed as a signal must cross a rail on Metal4 or above, so the rule against bias Metal2 over a rail's Metal1 holds in the slices and in the block alike.
 
 Written decks
 -------------
@@ -64,15 +64,60 @@ Written decks
    * - deck
      - how it judges
    * - pitch
-     - Each placed slice instance of the top cell is judged in its own frame, or the top cell itself when it has no instances. The outline is the extent of Metal1 in x and the rail centre lines in y. A placed instance must be unrotated (mirroring is allowed), with its frame on the 0.96 um pitch and the 3.78 um rows.
+     - Each placed slice instance of the top cell is judged in its own frame, or the top cell itself when it has no instances. The outline is the extent of Metal1 in x and the rail centre lines in y. A placed instance must be unrotated (mirroring is allowed), with its frame on the 0.48 um sites and the 3.78 um rows counted from (0, 0). The 0.96 um pitch is a width rule: the flow places slices on any site, as it places the kit's cells, and the routed block holds amb_stepdec_1 at odd sites.
    * - pins
      - The Metal2 pad of an access point is Via1 with the kit's Metal2 enclosure, stretched along x or along y to M2.d. Metal2 of the pin's own net does not count as other Metal2. A Metal2 pin (a bias track) counts a crossing where a Via2 with its Metal2 enclosure fits. With a LEF, pin shapes are compared as merged areas to the nm.
    * - taps
      - LU.a and LU.b as the kit's maximal deck derives them, with klayout.db Region operations. Each contacted ntap grows 200 times by 0.1 um, clipped to its own NWell after every step. Each contacted ptap grows 40 times by 0.5 um as an octagon, and whole N+ polygons that it does not reach are flagged.
 
-Every deck stops with exit status 2 on a missing or garbled file, a wrong top cell, a layer that the kit's layer list does not define, an off-angle shape or a missing required layer. Without a schematic the decks take the required layers from the layout. A cell with gates, or with diffusion that can only be a source or drain, must have Activ, GatPoly, Cont and Metal1, and the taps deck also needs pSD and NWell.
+Slices and required layers
+--------------------------
 
-``make decks`` runs pitch and pins on every drawn slice (pins against its committed LEF), and taps on each tapless slice placed between two amb_tap (layout/row.py). It fails on any finding. It also runs pitch and pins on every cell of sg13g2_stdcell and writes the counts to reports/stdcell_decks.txt, where they are reported and never required to be zero. The decks do not yet run on the routed block, and taps does not yet run on the kit's cells.
+Every deck reads the cells' schematics (CDL or SPICE). A placed cell with a subcircuit of its name is a slice. Any other placed cell must be a via cell, holding only drawn metal and via layers, and is passed over. A top cell without instances must have a subcircuit itself. The layers a slice must have follow from the device kinds of its subcircuit, instances of other subcircuits included:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - schematic holds
+     - required layers
+   * - any slice (pitch, pins)
+     - prBoundary, Metal1
+   * - NMOS
+     - Activ, GatPoly, Cont, Metal1, and GatPoly over Activ
+   * - PMOS
+     - as NMOS, and NWell and pSD
+   * - diode
+     - Activ, Cont, Metal1
+
+The taps deck asks only the device layers. Every deck stops with exit status 2 on a missing or garbled file, a wrong top cell, no schematic, a cell without a subcircuit, a schematic card it cannot judge (anything but a MOS, a diode or a subcircuit instance), a layer that the kit's layer list does not define, an off-angle shape, a placed cell that is neither a slice nor a via cell, or a missing required layer.
+
+``make decks`` runs pitch and pins on every drawn slice (pins against its committed LEF), and taps on each tapless slice placed between two amb_tap (layout/row.py). It runs all three on the routed block (build/block/.../6_final.gds) with the project's and the kit's schematics and LEF, and stops when the block is not built. It fails on any finding. It also runs all three on every cell of sg13g2_stdcell, each cell alone, and writes the counts to reports/stdcell_decks.txt, where they are reported and never required to be zero.
+
+On the routed block the pins deck judges each placed slice in its own frame: its access points see the slice's own Metal2, not the block's routing or a neighbour's tracks. The router's via cells (VIA_Via1_XY and the like) hold only metal and via layers and are passed over.
+
+Timing
+------
+
+``make deck-timing`` (ambledeck/decks/timing.py) places each of the 84 cells of sg13g2_stdcell once, abutted in five rows, in one GDS, because run_drc.py takes one top cell. It runs pitch, pins and taps on that GDS, with the kit's CDL and LEF, and then the kit's run_drc.py with its defaults on one thread (``--mp=1 --density_thr=1``), and records the CPU time of each. The run of 2026-12-20 on the 8-core machine (reports/deck_timing.txt) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU seconds
+   * - pitch
+     - 0.60
+   * - pins
+     - 1.09
+   * - taps
+     - 1.18
+   * - the three decks
+     - 2.87
+   * - run_drc.py
+     - 101.59
+
+The three decks take 0.028 times the CPU time of the kit's DRC on the same GDS. The kit's run exits 1 on this GDS (density and minimum-area rules of the upper metals), so the timer asks each of its three parts to log its end instead. The timing is not part of ``make`` or CI.
 
 The planted fault tests/faults/off_pitch.patch gives amb_stepdec_1 a prBoundary one site wider than its drawn width. It is a [[fault]] of signoff/ambledeck.toml whose command runs the pitch deck on the rebuilt slice, and the faults check of ``signoff run`` requires the deck to fail there with a width finding.
 
@@ -92,4 +137,4 @@ The cases are generated by tests/cases/decks_pitch_cases.py, decks_pins_cases.py
    * - lua_notched_tie
      - An N+ tie without Cont in a notch of pSD. The deck flags both P+ shapes. The kit's deck counts the tie as an ntap (its soft_n_tie) and flags nothing.
 
-On the kit's library the pitch and pins decks cannot judge sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp, whose diffusion they take for MOS diffusion without a gate. The report lists them as not judged.
+On the kit's library every cell is judged: the fill cells have no device in their schematic and sg13g2_antennanp only diodes, so their diffusion calls for no gate.

@@ -76,7 +76,7 @@ The plan (ambledeck architecture) was reviewed before any design work, against c
      - A deck that stops on a missing layer fails on amb_fill_1 (no GatPoly) and on every kit cell (no Metal2). A deck that treats a missing layer as empty passes GatPoly on a wrong datatype with zero gates.
      - minor
      - The required layers follow from the cell's schematic, and a layer that the kit does not define is an error.
-     - The bad-input cases of tests/test_decks_pitch_pins.py and tests/test_decks_taps.py (a layer the kit does not define, GatPoly on a wrong datatype and each missing required layer end with exit status 2). The decks take the required layers from the layout, not yet from a schematic, so the kit's fill and antenna cells are not judged (reports/stdcell_decks.txt).
+     - Every deck reads the cells' schematics and asks the layers of the device kinds there (decks.rst). The bad-input cases of tests/test_decks_pitch_pins.py and tests/test_decks_taps.py end with exit status 2: a layer the kit does not define, GatPoly on a wrong datatype under an NMOS, each missing required layer, no schematic, a cell without a subcircuit and schematic cards the decks cannot judge. The kit's fill cells (no device) and sg13g2_antennanp (diodes) are judged in reports/stdcell_decks.txt.
    * - m3
      - PBIAS drawn on Metal2 over the Metal1 VDD rail without a via makes no connection, so LVS cannot see the planted fault that moves the bias track onto VDD. A patch to ambledeck/geometry.py would also move every deck with it.
      - minor
@@ -91,7 +91,7 @@ The plan (ambledeck architecture) was reviewed before any design work, against c
      - Slice rules applied to the top cell of the macro fail by construction, because it is 7.56 um tall.
      - minor
      - Slice rules apply to each placed slice instance.
-     - The pitch and pins decks judge each placed slice instance, shown on a two-row case whose off-pitch instance alone is flagged. Not built yet: the decks on amb_ctrlunit3.
+     - The pitch and pins decks judge each placed slice instance, shown on a two-row case whose off-grid instance alone is flagged, and ``make decks`` runs them on the routed block. Not built yet: the decks on amb_ctrlunit3.
    * - m6
      - The hold-fix minimum and the mirror-current maximum were checked only at the corner where they are easiest to meet. The kit's delay gate is 0.70 times as slow at the fast corner, and an NMOS reference current is 1.5 times as large.
      - minor

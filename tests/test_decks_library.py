@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -24,8 +25,15 @@ def two_slices(built, tmp_path):
     return path
 
 
-def test_counts_per_deck(two_slices, tmp_path):
-    results = library.judge(str(two_slices), ("pitch",))
+@pytest.fixture
+def schematic(tmp_path):
+    path = tmp_path / "two.cdl"
+    path.write_text(open(os.path.join(ROOT, "cells", "amb_tap.cdl")).read() + ".SUBCKT wide_tap VDD VSS\n.ENDS\n")
+    return str(path)
+
+
+def test_counts_per_deck(two_slices, schematic, tmp_path):
+    results = library.judge(str(two_slices), [schematic], ("pitch",))
     found = results["pitch"]
     assert found["cells"] == 2
     assert found["flagged"] == {"wide_tap"}
@@ -38,12 +46,33 @@ def test_counts_per_deck(two_slices, tmp_path):
 def test_garbled_library_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(200)))
-    proc = subprocess.run([sys.executable, "-m", "ambledeck.decks.library", str(path), str(tmp_path / "out.txt")],
+    proc = subprocess.run([sys.executable, "-m", "ambledeck.decks.library", str(path), str(tmp_path / "out.txt"),
+                           "--schematic", os.path.join(ROOT, "cells", "amb_tap.cdl")],
                           cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 2
     assert "cannot read layout" in proc.stderr
 
 
-def test_missing_library_fails(tmp_path):
+def test_missing_library_fails(tmp_path, schematic):
     with pytest.raises(library.common.DeckError):
-        library.judge(str(tmp_path / "none.gds"))
+        library.judge(str(tmp_path / "none.gds"), [schematic])
+
+
+def test_missing_schematic_fails(two_slices):
+    with pytest.raises(library.common.DeckError, match="no schematic given"):
+        library.judge(str(two_slices), [])
+
+
+def test_cell_without_schematic_not_judged(two_slices, tmp_path):
+    only_tap = tmp_path / "tap.cdl"
+    only_tap.write_text(open(os.path.join(ROOT, "cells", "amb_tap.cdl")).read())
+    results = library.judge(str(two_slices), [str(only_tap)])
+    for found in results.values():
+        assert found["unjudged"] == {"wide_tap": "wide_tap: no subcircuit in the schematic (tap.cdl)"}
+
+
+def test_all_three_decks(two_slices, schematic):
+    results = library.judge(str(two_slices), [schematic])
+    assert set(results) == {"pitch", "pins", "taps"}
+    # a lone tap slice holds its own taps
+    assert results["taps"]["flagged"] == set()

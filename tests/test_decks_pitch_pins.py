@@ -18,11 +18,13 @@ import decks_pins_cases as pins_cases  # noqa: E402
 import decks_pitch_cases as pitch_cases  # noqa: E402
 
 DRAWN = ["amb_tap", "amb_throttle_1", "amb_biasmirror", "amb_stepdec_1", "amb_holdfix_1"]
+KIT_CDL = os.path.join(os.path.dirname(os.path.dirname(KIT_GDS)), "cdl", "sg13g2_stdcell.cdl")
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("deck_cases")
+    pitch_cases.write_schematic(str(folder))
     for name in pitch_cases.CASES:
         pitch_cases.write(str(folder), name)
     for name in pins_cases.CASES:
@@ -34,11 +36,18 @@ def cases(tmp_path_factory):
     return folder
 
 
-def run(deck, path, out, *options):
+def case_schematic(path):
+    return ["--schematic", os.path.join(os.path.dirname(str(path)), "decks_cases.cdl")]
+
+
+def run(deck, path, out, *options, schematic=None):
+    """the deck in this process; the cases' schematic unless another is named"""
     module = importlib.import_module(f"ambledeck.decks.{deck}")
+    schematic = case_schematic(path) if schematic is None else schematic
     stdout, stderr = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-        code = common.main(deck, module.RULES, module.check, {}, [str(path), "--out", str(out), *options])
+        code = common.main(deck, module.RULES, module.check, {},
+                           [str(path), "--out", str(out), *schematic, *options])
     return subprocess.CompletedProcess(deck, code, stdout.getvalue(), stderr.getvalue())
 
 
@@ -63,6 +72,7 @@ def failing(result):
     ("rail_narrow", {"vss_rail"}),
     ("rail_shift", {"vdd_rail", "boundary"}),
     ("macro", set()),
+    ("macro_site", set()),
     ("macro_off", {"placement"}),
 ])
 def test_pitch_cases(cases, tmp_path, case, categories):
@@ -76,7 +86,7 @@ def test_pitch_cases(cases, tmp_path, case, categories):
 def test_macro_off_names_the_moved_instance(cases, tmp_path):
     result = run("pitch", cases / "macro_off.gds", tmp_path)
     findings = [line for line in result.stdout.splitlines() if line.startswith("placement:")]
-    assert len(findings) == 1 and "amb_case#1" in findings[0] and "(0.480, 0.000)" in findings[0]
+    assert len(findings) == 1 and "amb_case#1" in findings[0] and "(0.005, 0.000)" in findings[0]
 
 
 def test_report_database(cases, tmp_path):
@@ -132,6 +142,8 @@ def test_pins_per_placed_slice(cases, tmp_path):
     ("width_192", ["--cell", "amb_other"], "no cell amb_other"),
     ("foreign_layer", [], "layer 250/0 is not defined by the kit"),
     ("gates_off_layer", [], "no shapes on GatPoly (5/0)"),
+    ("foreign_cell", [], "amb_stray, which is neither in the schematic nor a via cell"),
+    ("width_192", ["--schematic", "nosuch.cdl"], "cannot read schematic"),
     ("boundary_missing", [], "no shapes on prBoundary (189/4)"),
     ("off_angle", [], "off-angle shape on Metal1"),
 ])
@@ -141,6 +153,74 @@ def test_bad_input(cases, tmp_path, deck, case, options, message):
     assert message in result.stderr
     assert result.stdout == ""
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("deck", ["pitch", "pins"])
+def test_no_schematic(cases, tmp_path, deck):
+    result = run(deck, cases / "width_192.gds", tmp_path, schematic=[])
+    assert result.returncode == 2 and "no schematic given" in result.stderr
+
+
+def test_cell_not_in_schematic(cases, tmp_path):
+    other = tmp_path / "other.cdl"
+    other.write_text(".SUBCKT amb_other VDD VSS\n.ENDS\n")
+    result = run("pitch", cases / "width_192.gds", tmp_path / "out", schematic=["--schematic", str(other)])
+    assert result.returncode == 2 and "amb_case: no subcircuit in the schematic (other.cdl)" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT amb_case VDD VSS\nR1 VDD VSS 1k\n.ENDS\n", "cannot judge R1"),
+    (".SUBCKT amb_case VDD VSS\nMN0 VDD VSS VSS\n.ENDS\n", "cannot judge MN0"),
+    (".SUBCKT amb_case VDD VSS\n", "ends inside amb_case"),
+    ("MN0 A A VSS VSS sg13_lv_nmos\n", "MN0 outside a subcircuit"),
+    (".SUBCKT amb_case VDD VSS\nX1 VDD VSS amb_nothing\n.ENDS\n", "neither a subcircuit nor a MOS model"),
+    (".SUBCKT amb_case VDD VSS\nX1 VDD VSS amb_case\n.ENDS\n", "instantiates itself"),
+])
+def test_bad_schematic(cases, tmp_path, text, message):
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(text)
+    result = run("pitch", cases / "width_192.gds", tmp_path / "out", schematic=["--schematic", str(bad)])
+    assert result.returncode == 2 and message in result.stderr, result.stderr
+
+
+def test_schematic_hierarchy(cases, tmp_path):
+    # a MOS one level down still calls for the gate layers
+    nested = tmp_path / "nested.cdl"
+    nested.write_text(".SUBCKT amb_part A VSS\nMN0 A A VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n"
+                      ".SUBCKT amb_case A VDD VSS\nX0 A VSS amb_part\n.ENDS\n")
+    result = run("pitch", cases / "width_192.gds", tmp_path / "out", schematic=["--schematic", str(nested)])
+    assert result.returncode == 2 and "no shapes on Activ (1/0), which its nmos devices need" in result.stderr
+    assert common.Schematic([str(nested)]).kinds("amb_case") == {"nmos"}
+
+
+def test_schematic_kinds():
+    schematic = common.Schematic([KIT_CDL])
+    assert schematic.kinds("sg13g2_inv_1") == {"nmos", "pmos"}
+    assert schematic.kinds("sg13g2_fill_1") == set()
+    assert schematic.kinds("sg13g2_antennanp") == {"diode"}
+    assert common.required_layers(set()) == ["prBoundary", "Metal1"]
+    assert "NWell" in common.required_layers({"pmos"}) and "NWell" not in common.required_layers({"nmos"})
+
+
+@pytest.mark.parametrize("deck", ["pitch", "pins"])
+def test_fill_cell_judged(tmp_path, deck):
+    # no device in its schematic, so its diffusion calls for no gate
+    result = run(deck, KIT_GDS, tmp_path, "--cell", "sg13g2_fill_2", schematic=["--schematic", KIT_CDL])
+    assert result.returncode == 0, result.stderr
+
+
+def test_via_cell_passed_over(cases, tmp_path):
+    layout = pitch_cases.macro()()
+    via = layout.create_cell("VIA_Via1_XY")
+    for name, box in (("Metal1", (-0.1, -0.1, 0.1, 0.1)), ("Via1", (-0.095, -0.095, 0.095, 0.095)),
+                      ("Metal2", (-0.1, -0.1, 0.1, 0.1))):
+        via.shapes(layout.layer(*common.geo.LAYERS[name])).insert(common.db.DBox(*box))
+    layout.cell("amb_macro").insert(common.db.DCellInstArray(via.cell_index(), common.db.DTrans(0.72, 1.68)))
+    path = cases / "macro_via.gds"
+    layout.write(str(path))
+    result = run("pitch", path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "VIA_Via1_XY" not in result.stdout
 
 
 def test_bad_lef(cases, tmp_path):
@@ -157,7 +237,7 @@ def test_bad_lef(cases, tmp_path):
 
 @pytest.mark.parametrize("deck", ["pitch", "pins"])
 def test_kit_cell_never_required(tmp_path, deck):
-    result = run(deck, KIT_GDS, tmp_path, "--cell", "sg13g2_inv_1")
+    result = run(deck, KIT_GDS, tmp_path, "--cell", "sg13g2_inv_1", schematic=["--schematic", KIT_CDL])
     assert result.returncode == 0, result.stderr
     assert re.search(r"^  kit_cells: [1-9]\d* \(informational\)$", result.stdout, re.M)
 
@@ -165,9 +245,11 @@ def test_kit_cell_never_required(tmp_path, deck):
 # drawn slices
 @pytest.mark.parametrize("name", DRAWN)
 def test_drawn_slices(built, tmp_path, name):
-    pitch = run_module("pitch", built / f"{name}.gds", tmp_path)
+    schematic = os.path.join(ROOT, "cells", f"{name}.cdl")
+    pitch = run_module("pitch", built / f"{name}.gds", tmp_path, "--schematic", schematic)
     assert pitch.returncode == 0, pitch.stdout + pitch.stderr
-    pins = run_module("pins", built / f"{name}.gds", tmp_path, "--lef", os.path.join(ROOT, "lef", f"{name}.lef"))
+    pins = run_module("pins", built / f"{name}.gds", tmp_path, "--lef", os.path.join(ROOT, "lef", f"{name}.lef"),
+                      "--schematic", schematic)
     assert pins.returncode == 0, pins.stdout + pins.stderr
     counts = re.search(rf"access points {name}: (.*)", pins.stdout).group(1)
     print(f"{name}: {counts}")
@@ -180,9 +262,11 @@ def test_drawn_slices(built, tmp_path, name):
 def test_klayout_batch_agrees(cases, tmp_path):
     gds = cases / "one_access.gds"
     lef = cases / "rect_off.lef"
-    expected = run_module("pins", gds, tmp_path / "python", "--lef", str(lef))
+    schematic = case_schematic(gds)
+    expected = run_module("pins", gds, tmp_path / "python", "--lef", str(lef), *schematic)
     command = ["klayout", "-b", "-r", os.path.join(ROOT, "ambledeck", "decks", "pins.py"),
-               "-rd", f"input={gds}", "-rd", f"lef={lef}", "-rd", f"out={tmp_path / 'klayout'}"]
+               "-rd", f"input={gds}", "-rd", f"lef={lef}", "-rd", f"schematic={schematic[1]}",
+               "-rd", f"out={tmp_path / 'klayout'}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert expected.returncode == 1 and failing(expected) == {"lef_shape"}
     assert result.returncode == expected.returncode, result.stderr

@@ -48,8 +48,10 @@ def markers(path):
     return {rule: region.merged() for rule, region in found.items()}
 
 
-def run_deck(path, out, cell=None):
+def run_deck(path, out, schematic, cell=None):
     command = [sys.executable, "-m", "ambledeck.decks.taps", path, "--out", str(out)]
+    for name in ([schematic] if isinstance(schematic, str) else schematic):
+        command += ["--schematic", name]
     if cell:
         command += ["--cell", cell]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -92,7 +94,12 @@ def describe(region):
 @pytest.fixture(scope="session")
 def case_files(tmp_path_factory):
     folder = tmp_path_factory.mktemp("taps_cases")
+    cases.write_schematic(str(folder))
     return {name: cases.write(name, str(folder)) for name in cases.CASES}
+
+
+def case_schematic(path):
+    return os.path.join(os.path.dirname(path), "decks_taps_cases.cdl")
 
 
 @pytest.fixture(scope="session")
@@ -100,7 +107,7 @@ def deck_results(case_files, tmp_path_factory):
     out = tmp_path_factory.mktemp("taps_deck")
     results = {}
     for name, path in case_files.items():
-        code, text = run_deck(path, out)
+        code, text = run_deck(path, out, case_schematic(path))
         results[name] = (code, text, markers(deck_report(path, out)))
     return results
 
@@ -145,8 +152,8 @@ def test_listed_misses(deck_results, kit_results):
 @pytest.mark.parametrize("name", sorted(cases.CASES))
 def test_klayout_batch_matches_module(name, case_files, deck_results, tmp_path):
     path = case_files[name]
-    done = subprocess.run(["klayout", "-b", "-r", DECK, "-rd", f"input={path}", "-rd", f"out={tmp_path}"],
-                          cwd=tmp_path, capture_output=True, text=True)
+    done = subprocess.run(["klayout", "-b", "-r", DECK, "-rd", f"input={path}", "-rd", f"out={tmp_path}",
+                           "-rd", f"schematic={case_schematic(path)}"], cwd=tmp_path, capture_output=True, text=True)
     code, _, ours = deck_results[name]
     assert done.returncode == code, done.stdout + done.stderr
     batch = markers(deck_report(path, tmp_path))
@@ -154,7 +161,16 @@ def test_klayout_batch_matches_module(name, case_files, deck_results, tmp_path):
         assert (batch[rule] ^ ours[rule]).is_empty(), rule
 
 
-# inputs the deck cannot judge
+# inputs the deck cannot judge: a PMOS with its tap missing or a layer gone
+SIMPLE_CDL = ".SUBCKT bad VDD VSS\nMP0 VSS VSS VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n"
+
+
+def simple_schematic(tmp_path):
+    path = tmp_path / "bad.cdl"
+    path.write_text(SIMPLE_CDL)
+    return str(path)
+
+
 def simple_layout(tmp_path, name="bad", extra=None, drop=()):
     layout = db.Layout()
     layout.dbu = DBU
@@ -178,47 +194,60 @@ def simple_layout(tmp_path, name="bad", extra=None, drop=()):
 
 
 def test_untapped_mos_layout(tmp_path):
-    code, text = run_deck(simple_layout(tmp_path), tmp_path)
+    code, text = run_deck(simple_layout(tmp_path), tmp_path, simple_schematic(tmp_path))
     assert code == 1, text
 
 
 def test_missing_file(tmp_path):
-    code, text = run_deck(str(tmp_path / "none.gds"), tmp_path)
+    code, text = run_deck(str(tmp_path / "none.gds"), tmp_path, simple_schematic(tmp_path))
     assert code == 2 and "no such file" in text
 
 
 def test_garbled_file(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream")
-    code, text = run_deck(str(path), tmp_path)
+    code, text = run_deck(str(path), tmp_path, simple_schematic(tmp_path))
     assert code == 2, text
 
 
 def test_wrong_top_cell(tmp_path):
-    code, text = run_deck(simple_layout(tmp_path), tmp_path, cell="amb_nothing")
+    code, text = run_deck(simple_layout(tmp_path), tmp_path, simple_schematic(tmp_path), cell="amb_nothing")
     assert code == 2 and "no cell" in text
 
 
 def test_undefined_layer(tmp_path):
-    code, text = run_deck(simple_layout(tmp_path, extra=(5, 7)), tmp_path)
+    code, text = run_deck(simple_layout(tmp_path, extra=(5, 7)), tmp_path, simple_schematic(tmp_path))
     assert code == 2 and "5/7" in text
 
 
 def test_unmodelled_device(tmp_path):
-    code, text = run_deck(simple_layout(tmp_path, extra=(26, 0)), tmp_path)
+    code, text = run_deck(simple_layout(tmp_path, extra=(26, 0)), tmp_path, simple_schematic(tmp_path))
     assert code == 2 and "TRANS" in text
 
 
 def test_diode_marker(tmp_path):
-    code, text = run_deck(simple_layout(tmp_path, extra=(99, 31)), tmp_path)
+    code, text = run_deck(simple_layout(tmp_path, extra=(99, 31)), tmp_path, simple_schematic(tmp_path))
     assert code == 0, text
 
 
 @pytest.mark.parametrize("layer, name", [((14, 0), "pSD"), ((31, 0), "NWell"), ((6, 0), "Cont"),
-                                         ((8, 0), "Metal1")])
+                                         ((8, 0), "Metal1"), ((5, 0), "GatPoly")])
 def test_missing_required_layer(tmp_path, layer, name):
-    code, text = run_deck(simple_layout(tmp_path, drop=(layer,)), tmp_path)
+    code, text = run_deck(simple_layout(tmp_path, drop=(layer,)), tmp_path, simple_schematic(tmp_path))
     assert code == 2 and name in text
+
+
+def test_no_schematic(tmp_path):
+    code, text = run_deck(simple_layout(tmp_path), tmp_path, [])
+    assert code == 2 and "no schematic given" in text
+
+
+def test_diffusion_without_devices(tmp_path):
+    # a schematic with no device calls for no gate layer, so the taps are measured
+    schematic = tmp_path / "bare.cdl"
+    schematic.write_text(".SUBCKT bad VDD VSS\n.ENDS\n")
+    code, text = run_deck(simple_layout(tmp_path, drop=((5, 0),)), tmp_path, str(schematic))
+    assert code == 1 and "LU.a" in text, text
 
 
 def test_two_top_cells(tmp_path):
@@ -227,13 +256,19 @@ def test_two_top_cells(tmp_path):
         layout.create_cell(name).shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 300, 300))
     path = str(tmp_path / "two.gds")
     layout.write(path)
-    code, text = run_deck(path, tmp_path)
+    schematic = tmp_path / "one.cdl"
+    schematic.write_text(".SUBCKT one VDD VSS\n.ENDS\n")
+    code, text = run_deck(path, tmp_path, str(schematic))
     assert code == 2 and "2 top cells" in text
-    code, text = run_deck(path, tmp_path, cell="one")
+    code, text = run_deck(path, tmp_path, str(schematic), cell="one")
     assert code in (0, 1), text
 
 
 # the project's slices
+CELLS = os.path.join(ROOT, "cells")
+DRAWN_CDL = [os.path.join(CELLS, name) for name in sorted(os.listdir(CELLS)) if name.endswith(".cdl")]
+
+
 def row(built, names, path):
     return rows.row(built, names, path, "taps_row")
 
@@ -241,13 +276,13 @@ def row(built, names, path):
 @pytest.mark.parametrize("name", ["amb_throttle_1", "amb_biasmirror", "amb_stepdec_1", "amb_holdfix_1"])
 def test_slice_between_taps(built, tmp_path, name):
     path = row(built, ["amb_tap", name, "amb_tap"], str(tmp_path / f"row_{name}.gds"))
-    code, text = run_deck(path, tmp_path)
+    code, text = run_deck(path, tmp_path, DRAWN_CDL)
     assert code == 0, text
 
 
 def test_lone_tapless_slice(built, tmp_path):
     path = os.path.join(str(built), "amb_throttle_1.gds")
-    code, text = run_deck(path, tmp_path)
+    code, text = run_deck(path, tmp_path, DRAWN_CDL)
     found = markers(deck_report(path, tmp_path))
     assert code == 1, text
     assert not found["LU.a"].is_empty() and not found["LU.b"].is_empty(), text

@@ -11,7 +11,7 @@ from ambledeck import geometry as geo
 
 KIT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
 RULE_FILE = os.path.join(KIT_TECH, "drc", "rule_decks", "sg13g2_tech_default.json")
-LAYER_FILE = os.path.join(KIT_TECH, "sg13g2.lyp")
+LAYER_FILES = (os.path.join(KIT_TECH, "sg13g2.lyp"), os.path.join(KIT_TECH, "drc", "rule_decks", "layers_def.drc"))
 KIT_PREFIX = "sg13g2_"
 KIT_CATEGORY = "kit_cells"
 
@@ -28,28 +28,149 @@ def kit_rules(path=RULE_FILE):
         raise DeckError(f"cannot read the kit's rule values from {path} ({error})")
 
 
-def kit_layers(path=LAYER_FILE):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DeckError(f"cannot read the kit's layer list {path} ({error})")
-    layers = {(int(layer), int(datatype)) for layer, datatype in re.findall(r"<source>(\d+)/(\d+)", text)}
-    if not layers:
-        raise DeckError(f"{path} defines no layers")
+def kit_layers(paths=LAYER_FILES):
+    """every layer of the kit's layer properties and of its DRC layer definitions"""
+    layers = set()
+    for path in paths:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise DeckError(f"cannot read the kit's layer list {path} ({error})")
+        found = re.findall(r"<source>(\d+)/(\d+)", text)
+        found += re.findall(r"(?:get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)", text)
+        if not found:
+            raise DeckError(f"{path} defines no layers")
+        layers.update((int(layer), int(datatype)) for layer, datatype in found)
     return layers
 
 
-# options from klayout -rd or the command line
+# options from klayout -rd or the command line; -rd takes a list as FILE,FILE
 def options(deck, namespace, argv):
     if isinstance(namespace.get("input"), str):
-        return {key: namespace.get(key) or None for key in ("input", "lef", "cell", "out")}
+        settings = {key: namespace.get(key) or None for key in ("input", "cell", "out")}
+        for key in ("lef", "schematic"):
+            settings[key] = [path for path in (namespace.get(key) or "").split(",") if path]
+        return settings
     parser = argparse.ArgumentParser(prog=f"python -m ambledeck.decks.{deck}")
     parser.add_argument("input")
-    parser.add_argument("--lef")
+    parser.add_argument("--schematic", action="append", default=[], help="CDL or SPICE, may be given again")
+    parser.add_argument("--lef", action="append", default=[], help="may be given again")
     parser.add_argument("--cell")
     parser.add_argument("--out")
     return vars(parser.parse_args(argv))
+
+
+# schematic
+DEVICE_LAYERS = {
+    "nmos": ("Activ", "GatPoly", "Cont", "Metal1"),
+    "pmos": ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "pSD"),
+    "diode": ("Activ", "Cont", "Metal1"),
+}
+SLICE_LAYERS = ("prBoundary", "Metal1")
+
+
+def device_kind(model):
+    name = model.lower()
+    for kind in ("nmos", "pmos"):
+        if kind in name:
+            return kind
+    return None
+
+
+def spice_lines(path):
+    """(line number, words) of each card, continuations joined and comments dropped"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DeckError(f"{path}: cannot read schematic ({error})")
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise DeckError(f"{path}:{number}: continuation without a card")
+            cards[-1][1].extend(line[1:].split())
+            continue
+        cards.append((number, line.split()))
+    return cards
+
+
+class Schematic:
+    """device kinds (nmos, pmos, diode) per subcircuit of the given CDL or SPICE files"""
+
+    def __init__(self, paths):
+        if not paths:
+            raise DeckError("no schematic given: the layers a cell must have follow from its schematic")
+        self.paths = list(paths)
+        self.cards = {}
+        for path in self.paths:
+            self.read(path)
+        self.resolved = {}
+
+    def read(self, path):
+        current = None
+        for number, words in spice_lines(path):
+            head = words[0].lower()
+            where = f"{path}:{number}"
+            if head == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise DeckError(f"{where}: cannot judge .SUBCKT here")
+                current = words[1]
+                self.cards[current] = []
+            elif head == ".ends":
+                if current is None:
+                    raise DeckError(f"{where}: .ENDS outside a subcircuit")
+                current = None
+            elif head.startswith("."):
+                if current is not None:
+                    raise DeckError(f"{where}: cannot judge {words[0]} inside {current}")
+            elif current is None:
+                raise DeckError(f"{where}: {words[0]} outside a subcircuit")
+            else:
+                self.cards[current].append(self.card(where, words))
+        if current is not None:
+            raise DeckError(f"{path}: ends inside {current}")
+
+    @staticmethod
+    def card(where, words):
+        positional = [word for word in words if "=" not in word]
+        letter = words[0][0].lower()
+        if letter == "m" and len(positional) >= 6:
+            kind = device_kind(positional[5])
+            if kind:
+                return ("device", kind)
+        elif letter == "d" and len(positional) >= 4:
+            return ("device", "diode")
+        elif letter == "x" and len(positional) >= 2:
+            return ("instance", positional[-1])
+        raise DeckError(f"{where}: cannot judge {words[0]}: not a MOS, a diode or a subcircuit")
+
+    def __contains__(self, name):
+        return name in self.cards
+
+    def kinds(self, name, trail=()):
+        if name not in self.cards:
+            files = ", ".join(os.path.basename(path) for path in self.paths)
+            raise DeckError(f"{name}: no subcircuit in the schematic ({files})")
+        if name in trail:
+            raise DeckError(f"{name}: subcircuit instantiates itself")
+        if name not in self.resolved:
+            found = set()
+            for what, value in self.cards[name]:
+                if what == "device":
+                    found.add(value)
+                elif value in self.cards:
+                    found |= self.kinds(value, trail + (name,))
+                elif device_kind(value):
+                    found.add(device_kind(value))
+                else:
+                    raise DeckError(f"{name}: instance of {value}, which is neither a subcircuit nor a MOS model")
+            self.resolved[name] = found
+        return self.resolved[name]
 
 
 # input
@@ -102,24 +223,22 @@ def to_dbu(layout, value):
     return int(round(value / layout.dbu))
 
 
-def require_layers(layout, cell, names=("prBoundary", "Metal1")):
-    """every slice needs its frame and rails; a cell with MOS diffusion needs its gates too"""
-    for name in names:
+def required_layers(kinds, base=SLICE_LAYERS):
+    names = list(base)
+    for kind in sorted(kinds):
+        names += [name for name in DEVICE_LAYERS[kind] if name not in names]
+    return names
+
+
+def require_layers(layout, cell, schematic, base=SLICE_LAYERS):
+    """the layers the cell's schematic calls for: the frame and rails, and those of its devices"""
+    kinds = schematic.kinds(cell.name)
+    for name in required_layers(kinds, base):
         if region(layout, cell, name).is_empty():
-            raise DeckError(f"{cell.name}: no shapes on {name} {format_layer(name)}, which every slice needs")
-    activ = region(layout, cell, "Activ")
-    nwell = region(layout, cell, "NWell")
-    psd = region(layout, cell, "pSD")
-    gates = activ & region(layout, cell, "GatPoly")
-    # N+ outside the well or P+ inside it can only be a source or drain, never a tap
-    device = (activ - nwell - psd) + (activ & nwell & psd)
-    if gates.is_empty() and device.is_empty():
-        return
-    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
-        if region(layout, cell, name).is_empty():
-            raise DeckError(f"{cell.name}: MOS diffusion but no shapes on {name} {format_layer(name)}")
-    if gates.is_empty():
-        raise DeckError(f"{cell.name}: MOS diffusion but no GatPoly {format_layer('GatPoly')} over Activ")
+            reason = "which every slice needs" if name in base else f"which its {'/'.join(sorted(kinds))} devices need"
+            raise DeckError(f"{cell.name}: no shapes on {name} {format_layer(name)}, {reason}")
+    if kinds & {"nmos", "pmos"} and (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).is_empty():
+        raise DeckError(f"{cell.name}: MOS devices in its schematic but no GatPoly {format_layer('GatPoly')} over Activ")
 
 
 def check_rectilinear(layout, cell, names):
@@ -136,21 +255,44 @@ def format_layer(name):
 
 
 # placed slices
+# a router's via cells hold these layers only
+WIRING = {(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0),
+          (133, 0), (134, 0)}
+
+
 def is_kit(cell):
     return cell.name.startswith(KIT_PREFIX)
 
 
-def placed_slices(layout, top):
-    """the top cell alone, or every instance the top cell places, with its placement in um"""
+def is_wiring(layout, cell):
+    if cell.child_instances():
+        return False
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if not cell.shapes(index).is_empty() and (info.layer, info.datatype) not in WIRING:
+            return False
+    return True
+
+
+def placed_slices(layout, top, schematic):
+    """the top cell alone, or every instance the top cell places that the schematic holds, with its placement
+    in um; any other placed cell must be a via cell"""
     if top.child_instances() == 0:
+        schematic.kinds(top.name)
         return [(top.name, top, db.DCplxTrans())]
     slices = []
     for instance in top.each_inst():
         child = layout.cell(instance.cell_index)
+        if child.name not in schematic:
+            if is_wiring(layout, child):
+                continue
+            raise DeckError(f"{top.name} places {child.name}, which is neither in the schematic nor a via cell")
         for trans in instance.cell_inst.each_cplx_trans():
             shift = db.DVector(trans.disp.x * layout.dbu, trans.disp.y * layout.dbu)
             placement = db.DCplxTrans(trans.mag, trans.angle, trans.is_mirror(), shift)
             slices.append((f"{child.name}#{len(slices)}", child, placement))
+    if not slices:
+        raise DeckError(f"{top.name} places no cell of the schematic")
     return slices
 
 
@@ -230,6 +372,7 @@ def main(deck, rules, check, namespace, argv):
     settings = options(deck, namespace, argv)
     try:
         layout, top = read_input(settings["input"], settings["cell"])
+        settings["schematic"] = Schematic(settings["schematic"])
         report = Report(deck, settings["input"], top, rules)
         check(layout, top, report, settings)
         text = report.write(settings["out"])

@@ -89,7 +89,12 @@ def read_lef(path):
             elif statement[0] != "CLASS":
                 raise common.DeckError(f"{path}: {macro} pin {pin}: cannot judge {statement[0]} in a PORT")
             continue
-        if token == "MACRO" and macro is None:
+        if token == "PROPERTYDEFINITIONS" and macro is None:
+            ends = [k for k in range(index, len(tokens) - 1) if tokens[k:k + 2] == ["END", "PROPERTYDEFINITIONS"]]
+            if not ends:
+                raise common.DeckError(f"{path}: PROPERTYDEFINITIONS without its END")
+            index = ends[0] + 2
+        elif token == "MACRO" and macro is None:
             macro = following
             macros[macro] = {}
             index += 2
@@ -167,8 +172,8 @@ def access_points(layout, cell, rules, metal_by_layer, width):
     return points
 
 
-def slice_findings(layout, cell, rules, macros):
-    common.require_layers(layout, cell)
+def slice_findings(layout, cell, rules, macros, schematic):
+    common.require_layers(layout, cell, schematic)
     common.check_rectilinear(layout, cell, lef_view.PIN_LAYERS)
     try:
         pins, _ = lef_view.pin_shapes(layout, cell)
@@ -222,11 +227,13 @@ def slice_findings(layout, cell, rules, macros):
 
 def check(layout, top, report, settings):
     rules = Rules(layout)
-    macros = read_lef(settings["lef"]) if settings.get("lef") else None
+    macros = None
+    for path in settings.get("lef") or []:
+        macros = dict(macros or {}, **read_lef(path))
     cache = {}
-    for name, cell, placement in common.placed_slices(layout, top):
+    for name, cell, placement in common.placed_slices(layout, top, settings["schematic"]):
         if cell.cell_index() not in cache:
-            cache[cell.cell_index()] = slice_findings(layout, cell, rules, macros)
+            cache[cell.cell_index()] = slice_findings(layout, cell, rules, macros, settings["schematic"])
         findings, counts = cache[cell.cell_index()]
         for rule, message, shapes in findings:
             report.add(rule, name, message, common.transformed(shapes, placement), kit=common.is_kit(cell))

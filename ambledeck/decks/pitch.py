@@ -14,7 +14,7 @@ RULES = [
     ("origin", "prBoundary starts at (0, 0)", False),
     ("vss_rail", f"Metal1 VSS rail, {geo.RAIL_WIDTH} um, centred on the bottom edge, full width", False),
     ("vdd_rail", f"Metal1 VDD rail, {geo.RAIL_WIDTH} um, centred on the top edge, full width", False),
-    ("placement", f"placed slice unrotated, on the {geo.PITCH} um pitch and the {geo.HEIGHT} um rows", False),
+    ("placement", f"placed slice unrotated, on the {geo.SITE} um sites and the {geo.HEIGHT} um rows from (0, 0)", False),
 ]
 
 
@@ -44,9 +44,9 @@ def rail(layout, metal, frame, centre, rule, net):
     return []
 
 
-def slice_findings(layout, cell):
+def slice_findings(layout, cell, schematic):
     """every finding of one slice in its own frame, markers in um"""
-    common.require_layers(layout, cell)
+    common.require_layers(layout, cell, schematic)
     findings = []
     boundary = common.region(layout, cell, "prBoundary")
     metal = common.region(layout, cell, "Metal1").merged()
@@ -96,19 +96,19 @@ def placement_findings(layout, frame, placement):
                          f"{placement.angle:g} deg", [placed]))
     left = common.to_dbu(layout, placed.left)
     bottom = common.to_dbu(layout, placed.bottom)
-    if left % common.to_dbu(layout, geo.PITCH) or bottom % common.to_dbu(layout, geo.HEIGHT):
+    if left % common.to_dbu(layout, geo.SITE) or bottom % common.to_dbu(layout, geo.HEIGHT):
         findings.append(("placement", f"placed frame at ({placed.left:.3f}, {placed.bottom:.3f}) is off the "
-                         f"{geo.PITCH} um pitch or the {geo.HEIGHT} um rows", [placed]))
+                         f"{geo.SITE} um sites or the {geo.HEIGHT} um rows", [placed]))
     return findings
 
 
 def check(layout, top, report, settings):
     common.check_rectilinear(layout, top, ("prBoundary", "Metal1"))
     cache = {}
-    slices = common.placed_slices(layout, top)
+    slices = common.placed_slices(layout, top, settings["schematic"])
     for name, cell, placement in slices:
         if cell.cell_index() not in cache:
-            cache[cell.cell_index()] = slice_findings(layout, cell)
+            cache[cell.cell_index()] = slice_findings(layout, cell, settings["schematic"])
         findings, frame = cache[cell.cell_index()]
         if cell is not top:
             findings = findings + placement_findings(layout, frame, placement)

@@ -1,17 +1,12 @@
-import argparse
 import os
-import re
 import sys
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from ambledeck import geometry as geo  # noqa: E402
-from ambledeck.decks.common import DeckError, read_layout  # noqa: E402
-
-KIT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
-LAYER_FILES = (os.path.join(KIT_TECH, "sg13g2.lyp"), os.path.join(KIT_TECH, "drc", "rule_decks", "layers_def.drc"))
+from ambledeck.decks import common  # noqa: E402
+from ambledeck.decks.common import DeckError  # noqa: E402
 
 # drawn layers the two kit rules read, beyond geometry.LAYERS
 EXTRA_LAYERS = {
@@ -30,32 +25,17 @@ UNMODELLED_DEVICES = {
     "Recog.esd": (99, 30),
 }
 
-REQUIRED = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1")
-
-RULES = (
+RULES = [
     ("LU.a", f"P+Activ inside NWell more than {geo.TAP_DISTANCE} um from a contacted ntap of the same well "
-             "(the kit's grow inside NWell in 0.1 um steps)"),
+             "(the kit's grow inside NWell in 0.1 um steps)", False),
     ("LU.b", f"N+Activ inside PWell with no contacted ptap within {geo.TAP_DISTANCE} um "
-             "(the kit's octagon in 0.5 um steps, whole N+ polygons)"),
-)
+             "(the kit's octagon in 0.5 um steps, whole N+ polygons)", False),
+]
 
 NWELL_STEP = 0.1
 PTAP_STEP = 0.5
 ACUTE_LIMIT = 3
 OCTAGON_LIMIT = 1
-
-
-def kit_layers():
-    known = set()
-    for path in LAYER_FILES:
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise DeckError(f"cannot read the kit's layer list {path} ({error})")
-        known.update(re.findall(r"<source>(\d+)/(\d+)", text))
-        known.update(re.findall(r"(?:get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)", text))
-    return {(int(layer), int(datatype)) for layer, datatype in known}
 
 
 def used_layers(layout, top):
@@ -71,7 +51,7 @@ def regions(layout, top):
     used = used_layers(layout, top)
     if not used:
         raise DeckError(f"{top.name} holds no shapes")
-    unknown = sorted(set(used) - kit_layers())
+    unknown = sorted(set(used) - common.kit_layers())
     if unknown:
         listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
         raise DeckError(f"{top.name}: layers the kit does not define: {listed}")
@@ -91,11 +71,6 @@ def regions(layout, top):
             region = db.Region(top.begin_shapes_rec(used[key]))
         region.merged_semantics = True
         layers[name] = region
-
-    if not (layers["Activ"] & layers["GatPoly"]).is_empty():
-        missing = [name for name in REQUIRED if layers[name].is_empty()]
-        if missing:
-            raise DeckError(f"{top.name} has MOS devices but no {', '.join(missing)}")
     return layers
 
 
@@ -165,69 +140,20 @@ def lu_b(layout, layers, chip):
     return n_fet.not_interacting(reach)
 
 
-def check(layout, top):
+def check(layout, top, report, settings):
+    """the row rules on the whole layout, after each placed cell is checked against its schematic"""
+    slices = common.placed_slices(layout, top, settings["schematic"])
+    for cell in {cell.cell_index(): cell for _, cell, _ in slices}.values():
+        common.require_layers(layout, cell, settings["schematic"], base=())
     layers = regions(layout, top)
-    return {"LU.a": lu_a(layout, layers), "LU.b": lu_b(layout, layers, top.bbox())}
-
-
-# output
-def write_report(path, top, findings, out):
-    database = rdb.ReportDatabase("taps")
-    database.original_file = os.path.abspath(path)
-    database.top_cell_name = top.name
-    cell = database.create_cell(top.name)
-    dbu = top.layout().dbu
-
-    lines = []
-    for name, description in RULES:
-        category = database.create_category(name)
-        category.description = description
-        markers = sorted(findings[name].each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-        lines.append(f"{name}: {len(markers)}")
-        for polygon in markers:
-            shape = polygon.to_dtype(dbu)
-            item = database.create_item(cell.rdb_id(), category.rdb_id())
-            item.add_value(shape)
-            lines.append(f"  at {shape.bbox()}")
-
-    total = sum(findings[name].count() for name, _ in RULES)
-    verdict = "FAIL" if total else "PASS"
-    text = "\n".join([f"taps: {os.path.basename(path)} cell {top.name}: {verdict}"] + lines) + "\n"
-
-    stem = os.path.splitext(os.path.basename(path))[0]
-    folder = out or os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    base = os.path.join(folder, f"{stem}.taps")
-    database.save(base + ".lyrdb")
-    with open(base + ".txt", "w") as handle:
-        handle.write(text)
-    return text, total
-
-
-def options(namespace, argv):
-    if isinstance(namespace.get("input"), str):
-        return namespace["input"], namespace.get("cell") or None, namespace.get("out") or None
-    parser = argparse.ArgumentParser(prog="python -m ambledeck.decks.taps")
-    parser.add_argument("input")
-    parser.add_argument("--cell")
-    parser.add_argument("--out")
-    args = parser.parse_args(argv)
-    return args.input, args.cell, args.out
-
-
-def main(namespace, argv):
-    """0 clean, 1 findings, 2 when the deck cannot judge"""
-    path, cell_name, out = options(namespace, argv)
-    try:
-        layout, top = read_layout(path, cell_name)
-        findings = check(layout, top)
-        text, total = write_report(path, top, findings, out)
-    except DeckError as error:
-        print(f"taps: error: {error}", file=sys.stderr)
-        return 2
-    sys.stdout.write(text)
-    return 1 if total else 0
+    findings = {"LU.a": lu_a(layout, layers), "LU.b": lu_b(layout, layers, top.bbox())}
+    kit = all(common.is_kit(cell) for _, cell, _ in slices)
+    for rule, _, _ in RULES:
+        for polygon in sorted(findings[rule].each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+            shape = polygon.to_dtype(layout.dbu)
+            report.add(rule, top.name, f"at {shape.bbox()}", [shape], kit=kit)
+    report.note(f"{len(slices)} placed cells judged")
 
 
 if __name__ == "__main__":
-    sys.exit(main(globals(), sys.argv[1:]))
+    sys.exit(common.main("taps", RULES, check, globals(), sys.argv[1:]))

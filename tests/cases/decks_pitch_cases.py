@@ -64,6 +64,14 @@ def macro(offset=0.0):
     return make
 
 
+def foreign_cell():
+    """a slice beside a placed cell that the schematic does not hold"""
+    layout = macro()()
+    stray = slice_cell(layout, "amb_stray")
+    layout.cell("amb_macro").insert(db.DCellInstArray(stray.cell_index(), db.DTrans(db.DVector(WIDTH, geo.HEIGHT))))
+    return layout
+
+
 def foreign_layer():
     layout = new_layout()
     cell = slice_cell(layout, "amb_case")
@@ -72,9 +80,9 @@ def foreign_layer():
 
 
 def gates_off_layer():
-    """N+ diffusion with contacts but the gate poly on GatPoly 5/4, so no gates on 5/0"""
+    """an NMOS in the schematic, N+ diffusion with contacts but the gate poly on GatPoly 5/4, so no gates on 5/0"""
     layout = new_layout()
-    cell = slice_cell(layout, "amb_case")
+    cell = slice_cell(layout, "amb_case_mos")
     box(layout, cell, "Activ", 0.3, 0.6, 1.6, 1.2)
     box(layout, cell, "Cont", 0.4, 0.8, 0.56, 0.96)
     box(layout, cell, "Cont", 1.34, 0.8, 1.5, 0.96)
@@ -103,7 +111,9 @@ CASES = {
     "rail_narrow": single(vss=(-half, half - 0.005)),
     "rail_shift": single(vdd=(geo.HEIGHT - half + 0.005, geo.HEIGHT + half + 0.005)),
     "macro": macro(),
-    "macro_off": macro(offset=geo.SITE),
+    "macro_site": macro(offset=geo.SITE),
+    "macro_off": macro(offset=0.005),
+    "foreign_cell": foreign_cell,
     "foreign_layer": foreign_layer,
     "gates_off_layer": gates_off_layer,
     "off_angle": off_angle,
@@ -116,7 +126,25 @@ def write(folder, name):
     return path
 
 
+# the cases' schematic: a bare slice has no devices
+SCHEMATIC = """* schematic of the pitch and pins deck cases
+.SUBCKT amb_case A VDD VSS
+.ENDS
+.SUBCKT amb_case_mos A VDD VSS
+MN0 A A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+.ENDS
+"""
+
+
+def write_schematic(folder):
+    path = os.path.join(folder, "decks_cases.cdl")
+    with open(path, "w") as handle:
+        handle.write(SCHEMATIC)
+    return path
+
+
 if __name__ == "__main__":
     os.makedirs(sys.argv[1], exist_ok=True)
+    print(write_schematic(sys.argv[1]))
     for case in CASES:
         print(write(sys.argv[1], case))

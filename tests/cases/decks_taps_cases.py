@@ -134,6 +134,17 @@ CASES = {
 }
 
 
+def write_schematic(folder):
+    """the cases are tap and diffusion structures without gates, so their subcircuits list no device"""
+    path = os.path.join(folder, "decks_taps_cases.cdl")
+    lines = ["* schematic of the taps deck cases"]
+    for name in CASES:
+        lines += [f".SUBCKT {name} VDD VSS", ".ENDS"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def write(name, folder):
     build, _ = CASES[name]
     path = os.path.join(folder, f"decks_taps_{name}.gds")
@@ -145,5 +156,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: decks_taps_cases.py OUTDIR")
     os.makedirs(sys.argv[1], exist_ok=True)
+    print(write_schematic(sys.argv[1]))
     for case_name in CASES:
         print(write(case_name, sys.argv[1]))

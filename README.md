@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up:
 | `make` | makes the Python environment, builds every cell from source, characterises it, writes the views and runs `signoff run signoff/ambledeck.toml` whole |
 | `make test` | runs the project's own tests |
 
-Other targets are `cells` (GDS into build/gds, LEF into build/lef), `lef` (copies the rebuilt LEF over the committed lef/ after a layout change), `char` (Liberty into build/lib and models into build/verilog), `views` (copies those over the committed lib/ and cells/*.v), `block` (places and routes the block in build/block), `decks` (runs the written decks on every slice and the kit's library) and `signoff`.
+Other targets are `cells` (GDS into build/gds, LEF into build/lef), `lef` (copies the rebuilt LEF over the committed lef/ after a layout change), `char` (Liberty into build/lib and models into build/verilog), `views` (copies those over the committed lib/ and cells/*.v), `block` (places and routes the block in build/block), `decks` (runs the written decks on every slice, on the routed block and on the kit's library; needs `block` first), `deck-timing` (times the decks against the kit's run_drc.py and writes reports/deck_timing.txt; not part of `make`) and `signoff`.
 
 ## Tools
 
@@ -41,7 +41,7 @@ Other targets are `cells` (GDS into build/gds, LEF into build/lef), `lef` (copie
 | block/ | the OpenROAD-flow-scripts configuration and hand-written netlist of the routed block |
 | signoff/ | ambledeck.toml, the locked ambledeck.limits.toml and pending |
 | tests/ | tests, cases written by the project, fixtures taken from elsewhere, planted faults |
-| reports/ | the decks' findings on sg13g2_stdcell, written by ambledeck/decks/library.py |
+| reports/ | the decks' findings on sg13g2_stdcell, written by ambledeck/decks/library.py, and their timing against the kit's DRC, written by ambledeck/decks/timing.py |
 | doc/ | cells.rst, decks.rst, block.rst, ci.rst, design_review.rst |
 
 signoff/pending is the one list of what is not met or not built yet. CI prints it, and no release is cut while it holds a row.
