@@ -74,6 +74,9 @@ def failing(result):
     ("macro", set()),
     ("macro_site", set()),
     ("macro_off", {"placement"}),
+    ("macro_row", set()),
+    ("macro_row_off", {"placement"}),
+    ("macro_turned", {"placement"}),
 ])
 def test_pitch_cases(cases, tmp_path, case, categories):
     result = run("pitch", cases / f"{case}.gds", tmp_path)

@@ -51,10 +51,6 @@ def regions(layout, top):
     used = used_layers(layout, top)
     if not used:
         raise DeckError(f"{top.name} holds no shapes")
-    unknown = sorted(set(used) - common.kit_layers())
-    if unknown:
-        listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
-        raise DeckError(f"{top.name}: layers the kit does not define: {listed}")
     for name, key in UNMODELLED_DEVICES.items():
         if key in used:
             raise DeckError(f"{top.name}: {name} ({key[0]}/{key[1]}) marks a device the deck does not model")
@@ -79,10 +75,6 @@ def coherent(region):
     return region
 
 
-def to_dbu(layout, value):
-    return int(round(value / layout.dbu))
-
-
 # LU.a, from the kit's sg13g2_maximal.drc
 def nwell_ties(layers):
     activ = layers["Activ"]
@@ -103,8 +95,8 @@ def nwell_ties(layers):
 def grow_inside(layout, seed, well, distance, step):
     grown = seed.dup()
     steps = int(distance / step + 0.5)
-    sizes = [to_dbu(layout, step)] * steps
-    rest = to_dbu(layout, distance - steps * step)
+    sizes = [common.to_dbu(layout, step)] * steps
+    rest = common.to_dbu(layout, distance - steps * step)
     if rest > 1:
         sizes.append(rest)
     for size in sizes:
@@ -122,7 +114,7 @@ def lu_a(layout, layers):
 def lu_b(layout, layers, chip):
     activ = layers["Activ"]
     digisub = layers["DigiSub"]
-    gap = digisub - digisub.sized(-to_dbu(layout, 0.001))
+    gap = digisub - digisub.sized(-common.to_dbu(layout, 0.001))
     pwell = db.Region(chip) - layers["PWell.block"] - layers["NWell"] - gap
     n_activ = activ - (layers["pSD"] + layers["nSD.block"])
     p_activ = activ & layers["pSD"]
@@ -135,7 +127,7 @@ def lu_b(layout, layers, chip):
     reach = ptap
     grown = 0.0
     while grown < geo.TAP_DISTANCE:
-        reach = reach.sized(to_dbu(layout, PTAP_STEP), OCTAGON_LIMIT)
+        reach = reach.sized(common.to_dbu(layout, PTAP_STEP), OCTAGON_LIMIT)
         grown += PTAP_STEP
     return n_fet.not_interacting(reach)
 

@@ -52,14 +52,14 @@ def single(**kwargs):
     return make
 
 
-def macro(offset=0.0):
-    """two rows sharing VSS: the lower one flipped"""
+def macro(offset=0.0, lift=0.0, angle=0):
+    """two rows sharing VSS: the lower one flipped, and moved or turned by the given amounts"""
     def make():
         layout = new_layout()
         piece = slice_cell(layout, "amb_case")
         top = layout.create_cell("amb_macro")
         top.insert(db.DCellInstArray(piece.cell_index(), db.DCplxTrans(1, 0, False, 0, geo.HEIGHT)))
-        top.insert(db.DCellInstArray(piece.cell_index(), db.DCplxTrans(1, 0, True, offset, geo.HEIGHT)))
+        top.insert(db.DCellInstArray(piece.cell_index(), db.DCplxTrans(1, angle, True, offset, geo.HEIGHT + lift)))
         return layout
     return make
 
@@ -113,6 +113,9 @@ CASES = {
     "macro": macro(),
     "macro_site": macro(offset=geo.SITE),
     "macro_off": macro(offset=0.005),
+    "macro_row": macro(lift=-geo.HEIGHT),
+    "macro_row_off": macro(lift=0.005),
+    "macro_turned": macro(angle=90),
     "foreign_cell": foreign_cell,
     "foreign_layer": foreign_layer,
     "gates_off_layer": gates_off_layer,
