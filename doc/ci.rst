@@ -42,16 +42,16 @@ Each run below was made on a clean clone with an empty HOME on the 8-core machin
      - 8 cores, s
      - 2 cores, s
    * - install (Python environment with lclayout 0.0.18, klayout 0.29.12 and pytest)
-     - 69
-     - 66
-   * - tests (355 tests, with ngspice runs and the kit's run_drc.py on the taps cases)
-     - 281
-     - 405
+     - 54
+     - 61
+   * - tests (388 and 391 tests, with ngspice runs and the kit's run_drc.py on the taps cases)
+     - 181
+     - 315
    * - build cells, characterise them at tt and ss, write the views, place and route the block, run the decks, and ``signoff run`` whole
-     - 317
-     - 766
+     - 261
+     - 604
    * - whole script
-     - 667
-     - 1237
+     - 496
+     - 980
 
-The 8-core run is that of commit 6475d3f, and the two-core run that of commit 91bb52d, which adds the planted off-pitch fault (its faults check took 7 s). In the two-core run the longest check of ``signoff run`` was spec (304 s), which simulates the benches at both corners and the 30 mismatch samples. The taps agreement test, which runs the kit's DRC on 16 small cases, takes most of the test step. ``make char`` alone, held to six cores at commit 28936c8, took 100 s and 9.1 core-minutes of CPU time (user and system) for both corners. The block's flow, from synthesis to the merged GDS, took about 60 s in the two-core run of commit a5d8495. The two-core run used at most 41 core-minutes in all, against the total of 100.
+The 8-core run is that of commit 16cf5cd, and the two-core run that of commit bc925f5, which adds three placement cases to it. Both run the decks on the routed block and all three decks on sg13g2_stdcell. In the two-core run the longest check of ``signoff run`` was spec (226 s), which simulates the benches at both corners and the 30 mismatch samples, and the faults check took 4 s. The taps agreement test, which runs the kit's DRC on 16 small cases, takes most of the test step. ``make char`` alone, held to six cores at commit 28936c8, took 100 s and 9.1 core-minutes of CPU time (user and system) for both corners. The block's flow, from synthesis to the merged GDS, took about 60 s in the two-core run of commit a5d8495. The two-core run used at most 33 core-minutes in all, against the total of 100. The runs recorded before took 667 s on 8 cores (6475d3f) and 1237 s on two (91bb52d); why these are faster was not examined.
