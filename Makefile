@@ -62,6 +62,8 @@ KIT_CDL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK_GDS = build/block/results/ihp-sg13g2/ambledeck_block/base/6_final.gds
 CELL_CDL = $(foreach cell,$(CELLS),--schematic cells/$(cell).cdl)
+# the kit's paths as the committed reports print them
+KIT_SHOWN = $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 decks: cells
 	mkdir -p build/decks/block
@@ -81,15 +83,14 @@ decks: cells
 	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef) --lef $(KIT_LEF) --out build/decks/block > /dev/null
 	$(PY) -m ambledeck.decks.taps $(BLOCK_GDS) $(CELL_CDL) --schematic $(KIT_CDL) --out build/decks/block > /dev/null
 	$(PY) -m ambledeck.decks.library $(KIT_GDS) build/decks/stdcell_decks.txt --schematic $(KIT_CDL) --lef $(KIT_LEF) \
-	  --name '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds' \
-	  --names '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl' \
-	  '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef' > /dev/null
+	  --name '$(KIT_SHOWN)/gds/sg13g2_stdcell.gds' \
+	  --names '$(KIT_SHOWN)/cdl/sg13g2_stdcell.cdl' '$(KIT_SHOWN)/lef/sg13g2_stdcell.lef' > /dev/null
 
-# the three decks against the kit's run_drc.py on one GDS of every sg13g2_stdcell cell; about a minute
+# the three decks against the kit's run_drc.py on one GDS of every sg13g2_stdcell cell; about two minutes
 deck-timing: venv
 	rm -rf build/deck-timing
 	$(PY) -m ambledeck.decks.timing $(KIT_GDS) $(KIT_CDL) $(KIT_LEF) build/deck-timing reports/deck_timing.txt \
-	  --name '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
+	  --name '$(KIT_SHOWN)/gds/sg13g2_stdcell.gds'
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -277,3 +277,15 @@ def test_klayout_batch_agrees(cases, tmp_path):
     for suffix in ("txt", "lyrdb"):
         name = f"one_access.pins.{suffix}"
         assert (tmp_path / "klayout" / name).read_text() == (tmp_path / "python" / name).read_text()
+
+
+def test_lef_read_once_while_unchanged(tmp_path):
+    from ambledeck.decks import pins
+    path = tmp_path / "one.lef"
+    path.write_text(pins_cases.lef_text(pins_cases.GOOD_PINS))
+    first = pins.read_lefs([str(path)])
+    assert pins.read_lefs([str(path)])["amb_case"] is first["amb_case"]
+    path.write_text(pins_cases.lef_text(pins_cases.LEFS["missing_from_layout"]) + "\n")
+    assert "B" in pins.read_lefs([str(path)])["amb_case"]
+    with pytest.raises(common.DeckError, match="cannot read LEF"):
+        pins.read_lefs([str(tmp_path / "none.lef")])

@@ -174,8 +174,7 @@ class Schematic:
 
 
 # input
-def read_layout(path, cell_name=None):
-    """the layout and its named cell, or its one top cell"""
+def load_layout(path):
     if not path or not os.path.isfile(path):
         raise DeckError(f"{path}: no such file")
     layout = db.Layout()
@@ -183,6 +182,12 @@ def read_layout(path, cell_name=None):
         layout.read(path)
     except RuntimeError as error:
         raise DeckError(f"{path}: cannot read layout ({str(error).splitlines()[0]})")
+    return layout
+
+
+def read_layout(path, cell_name=None):
+    """the layout and its named cell, or its one top cell"""
+    layout = load_layout(path)
     if cell_name:
         cell = layout.cell(cell_name)
         if cell is None:

@@ -6,8 +6,6 @@ import importlib
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from ambledeck.decks import common  # noqa: E402
 
@@ -21,11 +19,7 @@ def top_cells(layout):
 def judge(path, schematics, deck_names=DECKS, lefs=()):
     """findings per deck: cells judged, cells with findings, findings by rule, cells the deck could not judge"""
     settings = {"schematic": common.Schematic(schematics), "lef": list(lefs)}
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise common.DeckError(f"{path}: cannot read layout ({str(error).splitlines()[0]})")
+    layout = common.load_layout(path)
     cells = top_cells(layout)
     if not cells:
         raise common.DeckError(f"{path}: no top cell")

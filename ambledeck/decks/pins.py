@@ -48,6 +48,24 @@ class Rules:
 
 
 # lef
+LEF_CACHE = {}
+
+
+def read_lefs(paths):
+    """the macros of every LEF, each file parsed once while it is unchanged"""
+    macros = {}
+    for path in paths:
+        try:
+            state = os.stat(path)
+        except OSError as error:
+            raise common.DeckError(f"{path}: cannot read LEF ({error})")
+        key = (os.path.abspath(path), state.st_mtime_ns, state.st_size)
+        if key not in LEF_CACHE:
+            LEF_CACHE[key] = read_lef(path)
+        macros.update(LEF_CACHE[key])
+    return macros
+
+
 def read_lef(path):
     """pins of every macro: {macro: {pin: {layer: [polygons in um]}}}"""
     try:
@@ -227,9 +245,7 @@ def slice_findings(layout, cell, rules, macros, schematic):
 
 def check(layout, top, report, settings):
     rules = Rules(layout)
-    macros = None
-    for path in settings.get("lef") or []:
-        macros = dict(macros or {}, **read_lef(path))
+    macros = read_lefs(settings["lef"]) if settings.get("lef") else None
     cache = {}
     for name, cell, placement in common.placed_slices(layout, top, settings["schematic"]):
         if cell.cell_index() not in cache:

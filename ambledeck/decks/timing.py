@@ -23,11 +23,7 @@ TOP = "amb_timing"
 
 def array(library, path, row_length=ROW_LENGTH):
     """every top cell of the library once, abutted in rows of about row_length um, every other row flipped"""
-    layout = db.Layout()
-    try:
-        layout.read(library)
-    except RuntimeError as error:
-        raise common.DeckError(f"{library}: cannot read layout ({str(error).splitlines()[0]})")
+    layout = common.load_layout(library)
     cells = sorted((cell for cell in layout.top_cells()), key=lambda cell: cell.name)
     if not cells:
         raise common.DeckError(f"{library}: no top cell")
