@@ -31,7 +31,7 @@ IN passes through a kit and gate (sg13g2_and2_1) into a chain of two amb_throttl
      - IN, not D1, not D2
    * - EN08N
      - output
-     - IN, D1, not D2
+     - IN, D1, not D2. It does not reach VDD/2 at the fast end of the VCTRL range.
    * - EN12
      - output
      - IN, D1, D2

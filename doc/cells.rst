@@ -771,6 +771,8 @@ Post-layout, ``signoff run signoff/ambledeck.toml`` judged the same benches on t
      -
      - at most 10 %, missed
 
+These rows hold at the load of the throttle_sweep bench, one stage and 1 fF of wiring on each output. With the control unit's fan-out on D1 and D2, as in the routed block, the stage misses the rise and fall mismatch row and the 0.40 ns step at the fast end of the VCTRL range, and the tuning range at ss.
+
 The extracted stage is faster than the schematic with wiring (0.369 ns against 0.389 ns at the fast end), because the extraction gives the shared drains their drawn junction areas.
 
 Start-up and settling
@@ -923,7 +925,7 @@ The N strip runs an, the A gate, VSS, the an gate, Y, the B gate and VSS, and th
      - strap on the track x = 1.68 um, y = 0.50 to 3.28
      - y = 0.84 to 2.94 um on x = 1.68 um
 
-Each enable of the control unit is two amb_stepdec_1 in series, for example EN04R = (IN and not D1) and not D2, with amb_inv_1 for the complements of IN, D1 and D2. Consecutive enables must leave 20 ps between one falling and the next rising through VDD/2, with 5 fF on each. When an input changes, the enable that ends falls through two fast edges and the one that starts rises through two slow ones, so the skew of amb_stepdec_1 makes the gap. The skew is bounded from above too, because the enable EN08N lasts one step (0.37 ns at VCTRL 1.00 V) and must still reach VDD/2. The gap grows with the skew while EN08N shrinks with it, so the skew is no larger than the gap needs.
+Each enable of the control unit is two amb_stepdec_1 in series, for example EN04R = (IN and not D1) and not D2, with amb_inv_1 for the complements of IN, D1 and D2. Consecutive enables must leave 20 ps between one falling and the next rising through VDD/2, with 5 fF on each. When an input changes, the enable that ends falls through two fast edges and the one that starts rises through two slow ones, so the skew of amb_stepdec_1 makes the gap. The skew is bounded from above too, because the enable EN08N lasts one step (0.37 ns at VCTRL 1.00 V on the throttle_sweep bench) and must still reach VDD/2. The gap grows with the skew while EN08N shrinks with it. With this skew the routed block, which decodes as the control unit with its fan-out on D1 and D2, loses EN08N at the fast end of the VCTRL range and, with light wiring, misses the gap after EN08P falls.
 
 The table below was made with ``python3 char/size_decoder.py``. It drives IN through an amb_throttle_1, makes D1 and D2 with two amb_throttle_1 on one amb_biasmirror, takes the complements from inverters of 0.45 and 0.30 um (standing in for amb_inv_1, which is not drawn yet), and decodes the six enables from the schematics. The true inputs reach the first decoder directly, so the enable that ends on a rise of IN passes one gate more than the one that starts (review R1), and that change has the least gap.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (ambledeck architecture) was reviewed before any design work, against concrete failing cases. Findings R1 to R11 and m1 to m7 come from that review (Design review of the first-release plan), and the plan carries their fixes. Where one of them rests on a run, the kit's own cells or rules stood in for the ambledeck cells. S1 and S2 come from a second review that was filed as an issue. Their fixes are carried by this manual (the CI and decks chapters), not by the plan. N1 was found by the pre-layout sweeps that sized the throttle stage, and the plan now makes one step of one amb_throttle_1. T1 to T3 come from the review of that change (Review of the one-stage step), P1 to P3 from a probe of the stock flow on a block of throttle stages (Flow probe of the routed block), and A1 to A7 and M1 from measurements on the landed library and the review of the one-site pitch that followed them (Review of the one-site pitch, with two measurements). The first review did not simulate the throttle stage or the mirror's headroom, did not time the flow or the sign-off LVS, and did not try OpenROAD pin access on a slice. The throttle stage and the mirror were first simulated for N1, pre-layout, and the rest is first measured by the work that builds it.
+The plan (ambledeck architecture) was reviewed before any design work, against concrete failing cases. Findings R1 to R11 and m1 to m7 come from that review (Design review of the first-release plan), and the plan carries their fixes. Where one of them rests on a run, the kit's own cells or rules stood in for the ambledeck cells. S1 and S2 come from a second review that was filed as an issue. Their fixes are carried by this manual (the CI and decks chapters), not by the plan. N1 was found by the pre-layout sweeps that sized the throttle stage, and the plan now makes one step of one amb_throttle_1. T1 to T3 come from the review of that change (Review of the one-stage step), P1 to P3 from a probe of the stock flow on a block of throttle stages (Flow probe of the routed block), and A1 to A7 and M1 from measurements on the landed library and the review of the one-site pitch that followed them (Review of the one-site pitch, with two measurements). B1 comes from an issue filed against the decode of the routed block. The first review did not simulate the throttle stage or the mirror's headroom, did not time the flow or the sign-off LVS, and did not try OpenROAD pin access on a slice. The throttle stage and the mirror were first simulated for N1, pre-layout, and the rest is first measured by the work that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan (ambledeck architecture) was reviewed before any design work, against c
      - serious
      - None by sizing. The row stays a listed miss, and the stage is not enlarged for it. Meeting 10 % needs about 100 uA of mirror current or a trim, in a later release.
      - the row ambledeck:spec:mismatch_sampled in signoff/pending, with its value
+   * - B1
+     - The routed block decodes as the control unit with its fan-out. EN08N stays below VDD/2 at the fast end of VCTRL, and light wiring misses the 20 ps gap.
+     - serious
+     - None yet
+     - signoff/pending, step_time_fast and enable_gap
